@@ -1,0 +1,39 @@
+# ------------------------------------------------------------------
+# Makefile   build, test and sign off cestdc
+# ------------------------------------------------------------------
+
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+BUILD    := build
+RTL      := rtl/window_ctrl.sv rtl/gray_counter.sv rtl/pixel_logic.sv
+HARNESS  := benches/cosim/tdc_harness.sv
+PIXELS   := 13 3
+
+.PHONY: all cosim test unit signoff clean
+
+all: cosim
+
+# ------------------------------------------------------------------
+# Co-simulated logic, one image per pixel count
+# ------------------------------------------------------------------
+
+cosim: $(foreach n,$(PIXELS),$(BUILD)/cosim/tdc_harness_$(n).vvp)
+
+$(BUILD)/cosim/tdc_harness_%.vvp: $(RTL) $(HARNESS)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s tdc_harness -P tdc_harness.NPIX=$* -o $@ $(RTL) $(HARNESS)
+
+# ------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/cestdc.toml
+
+test: all unit signoff
+
+clean:
+	rm -rf $(BUILD) spec

@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------
+# tdc_full.py   three starts in the full 64-count window
+# ------------------------------------------------------------------
+
+import sys
+
+from cestdc import design, measure
+from cestdc.benches import wholechip
+from cestdc.benches.wholechip import Photon, Window
+
+
+def starts():
+    """Early, middle and late in the window, at three fine phases."""
+    photons = [Photon("early", design.T_LAT + 3 * design.PERIOD + 2.5 * design.LSB),
+               Photon("middle", design.T_LAT + 31 * design.PERIOD + 8.3 * design.LSB),
+               Photon("late", design.T_LAT + 63 * design.PERIOD + 13.7 * design.LSB)]
+    return Window(design.FULL, photons)
+
+
+def figures(window, t_edge0, results, biases, insertion):
+    errors = measure.code_errors([r["code"] for r in results], [r["t_photon"] for r in results],
+                                 t_edge0, design.T_LAT, valid=[r["valid"] for r in results])
+    invalid = sum(1 for r in results if not r["valid"])
+    q_mean = sum(r["q_conversion"] for r in results) / len(results)
+    i_idle = sum(r["i_idle"] for r in results) / len(results)
+    out = {"code_error_lsb": measure.worst(errors),
+           "invalid_codes": invalid,
+           "strobes_min": min(r["strobes"] for r in results),
+           "strobes_max": max(r["strobes"] for r in results),
+           "pixel_analog_ua": measure.conversion_current(q_mean, i_idle, design.RATE) * 1e6,
+           "charge_per_conversion_fc": q_mean * 1e15,
+           "idle_current_na": i_idle * 1e9}
+    for r, error in zip(results, errors):
+        out[f"code_{r['label']}"] = r["code"]
+        out[f"error_{r['label']}"] = error
+    return out
+
+
+if __name__ == "__main__":
+    sys.exit(wholechip.main(starts, figures))

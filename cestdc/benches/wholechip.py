@@ -1,0 +1,264 @@
+# ------------------------------------------------------------------
+# wholechip.py   DLL lock, then the whole circuit in one window
+# ------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from cestdc import design, measure, spice
+from cestdc.spice import ROOT, SimulationError
+
+LEVELS = ["line_cell", "fine_line", "lead_in", "pixel", "dll"]
+CLOCK_DELAY = 1e-9          # first CLK rising edge
+RESET_CYCLES = 5            # DLL reset after power-up
+LOCK_CYCLES = 260           # DLL alone, from reset
+SETTLE_CYCLES = 50          # whole circuit from the locked state
+ARRAY_BIAS_LOAD = "50p"     # rest of the array on each bias line
+ARRAY_CLOCK_LOAD = "5p"     # rest of the array on CLKW
+ARRAY_LINE_LOAD = "1p"      # WIN and CLR wires across the array
+LINE_DRIVE = 200             # ohm, WIN and CLR drivers
+LOCAL_DRIVE = 1e3           # ohm, CKEN into the clock gate
+VQ = 0.2                    # V, quench gate bias
+BREAKDOWN = 10              # V, SPAD model; the anode sits this far below ground
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                       Path(os.environ["SIGNOFF_DIR"]))
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+
+
+@dataclass
+class Photon:
+    label: str
+    offset: float            # s, trigger time after edge 0 at the pixel, before the latency
+    expect_valid: bool = True
+
+
+@dataclass
+class Window:
+    last_edge: int
+    photons: list = field(default_factory=list)
+
+
+def clock_edge(cycle):
+    return CLOCK_DELAY + cycle * design.PERIOD
+
+
+def _head(corner, title, control=()):
+    lines = [title,
+             f".include {corner.header}",
+             f".include {corner.netlist}"]
+    lines += [f".include {ROOT}/levels/{name}.sp" for name in LEVELS]
+    lines += [f".include {ROOT}/benches/models/spad_model.sp",
+              ".option method=gear reltol=1e-4",
+              ".control", "set num_threads=1", *control, ".endc"]
+    return lines
+
+
+def _supplies(corner):
+    v = corner.vdd
+    period = design.PERIOD
+    return [f"VDD vdd 0 {v}",
+            f"VCLK clk_source 0 pulse(0 {v} {CLOCK_DELAY - 25e-12:.4e} 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})",
+            "RCLK clk_source clk 50",
+            "IREF vdd iref 5u",
+            "RIREF vdd iref 10meg"]
+
+
+# ------------------------------------------------------------------
+# DLL alone, from reset
+# ------------------------------------------------------------------
+
+def lock_dll(corner):
+    """Lock the DLL alone and return its settled biases and the clock insertion delay."""
+    v = corner.vdd
+    t_release = clock_edge(RESET_CYCLES) - 0.5e-9
+    t_stop = clock_edge(LOCK_CYCLES)
+    average_from = clock_edge(LOCK_CYCLES - 20)
+    lines = _head(corner, "cestdc DLL lock phase")
+    lines += _supplies(corner)
+    lines += [f"VRST rst 0 pwl(0 {v} {t_release:.4e} {v} {t_release + 50e-12:.4e} 0)",
+              "XDLL clk rst iref vctrl vbn vbp vref vdd 0 dll",
+              f"CBN vbn 0 {ARRAY_BIAS_LOAD}",
+              f"CBP vbp 0 {ARRAY_BIAS_LOAD}",
+              f"CREF vref 0 {ARRAY_LINE_LOAD}",
+              f"VCKEN cken 0 {v}",
+              "XGATE clk cken clkw vdd 0 clock_gate",
+              f"CCLKW clkw 0 {ARRAY_CLOCK_LOAD}",
+              f".tran 20p {t_stop:.4e}"]
+    names = ["vctrl", "vbn", "vbp", "vref"]
+    for name in names:
+        lines.append(f".meas tran {name}_end avg v({name}) from={average_from:.4e} to={t_stop:.4e}")
+    edge = LOCK_CYCLES - 2
+    lines.append(f".meas tran insertion trig v(clk) val={v / 2} rise={edge} targ v(clkw) val={v / 2} rise={edge}")
+    lines += [".end"]
+    deck = corner.workdir / "dll_phase.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = spice.run(deck, corner.workdir)
+    found = spice.measures(log, [f"{name}_end" for name in names] + ["insertion"])
+    return {name: found[f"{name}_end"] for name in names}, found["insertion"]
+
+
+# ------------------------------------------------------------------
+# Whole circuit
+# ------------------------------------------------------------------
+
+def harness_vvp(pixels):
+    path = ROOT / "build" / "cosim" / f"tdc_harness_{pixels}.vvp"
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing: run make first")
+    return path
+
+
+def _wrdata(vectors, stem, chunk=8):
+    """wrdata commands of at most `chunk` vectors, and the file of each vector."""
+    commands, where = [], {}
+    for first in range(0, len(vectors), chunk):
+        group = vectors[first:first + chunk]
+        name = f"{stem}_{first // chunk}.txt"
+        commands.append(f"wrdata {name} " + " ".join(group))
+        for index, vector in enumerate(group):
+            where[vector] = (name, index, len(group))
+    return commands, where
+
+
+def _load(workdir, where):
+    cache, waves, time = {}, {}, None
+    for vector, (name, index, width) in where.items():
+        if name not in cache:
+            cache[name] = spice.read_wrdata(workdir / name, width)
+        file_time, values = cache[name]
+        if time is None:
+            time = file_time
+        elif file_time.shape != time.shape or (file_time != time).any():
+            raise SimulationError(f"{name}: time points differ from the other waveform files")
+        waves[vector] = values[index]
+    return time, waves
+
+
+def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
+    """Run the whole circuit from the locked DLL and return edge 0 and per-pixel results."""
+    v = corner.vdd
+    count = len(window.photons)
+    sync_cycle = SETTLE_CYCLES
+    edge0 = clock_edge(sync_cycle + 1)
+    t_edge0_pixel = edge0 + insertion
+    t_load = clock_edge(sync_cycle + 1 + window.last_edge + 2)
+    t_stop = t_load + 1.5e-9
+    t_idle = (clock_edge(10), clock_edge(sync_cycle - 2))
+
+    vectors = ["v(clkw)"]
+    for j in range(count):
+        vectors += [f"v(xpix{j}.strobe)", f"i(vdda{j})", f"v(valid{j})"]
+        vectors += [f"v(code{j}_{k})" for k in range(9, -1, -1)]
+    control, where = _wrdata(vectors, "wave")
+
+    lines = _head(corner, f"cestdc whole circuit, {pixels_label}", ["run", *control])
+    lines += _supplies(corner)
+    lines += ["VRST rst 0 0",
+              f"VRSTN rst_n 0 pwl(0 {v} 0.5n {v} 0.55n 0 1.5n 0 1.55n {v})",
+              f"VSYNC sync 0 pwl(0 0 {clock_edge(sync_cycle) - 1e-9:.4e} 0 "
+              f"{clock_edge(sync_cycle) - 0.95e-9:.4e} {v} {clock_edge(sync_cycle) + 0.95e-9:.4e} {v} "
+              f"{clock_edge(sync_cycle) + 1e-9:.4e} 0)",
+              f"VTEST test 0 {v if window.last_edge == design.SHORT else 0}",
+              f"VQ vq 0 {VQ}",
+              f"VANODE anode 0 {-BREAKDOWN}",
+              "XDLL clk rst iref vctrl vbn vbp vref vdd 0 dll",
+              f"CBN vbn 0 {ARRAY_BIAS_LOAD}",
+              f"CBP vbp 0 {ARRAY_BIAS_LOAD}",
+              f"CREF vref 0 {ARRAY_LINE_LOAD}",
+              f"RCKEN cken_drive cken {LOCAL_DRIVE}",
+              "XGATE clk cken clkw vdd 0 clock_gate",
+              f"CCLKW clkw 0 {ARRAY_CLOCK_LOAD}",
+              f"RWIN win_drive win {LINE_DRIVE}",
+              f"CWIN win 0 {ARRAY_LINE_LOAD}",
+              f"RCLR clr_drive clr {LINE_DRIVE}",
+              f"CCLR clr 0 {ARRAY_LINE_LOAD}"]
+    lines.append(".ic " + " ".join(f"v({name})={value:.5f}" for name, value in biases.items()))
+
+    # pixels, each on its own analog supply
+    digital_in = ["clk", "sync", "test", "rst_n", "clkw"]
+    digital_out = ["cken_drive", "win_drive", "load", "clr_drive"] + [f"gray{k}" for k in range(5, -1, -1)]
+    for j, photon in enumerate(window.photons):
+        t_trigger = t_edge0_pixel + photon.offset
+        q = " ".join(f"q{j}_{k}" for k in range(1, 17))
+        lines += [f"VDDA{j} vdda{j} 0 {v}",
+                  f"XSPAD{j} spad{j} anode spad_model tphoton={t_trigger:.5e} vbd={BREAKDOWN}",
+                  f"XPIX{j} spad{j} vq clkw win clr vbn vbp vref en{j} done{j} {q} vdda{j} 0 pixel"]
+        digital_in += [f"en{j}", f"done{j}"] + [f"q{j}_{k}" for k in range(16, 0, -1)]
+        digital_out += [f"code{j}_{k}" for k in range(9, -1, -1)] + [f"valid{j}"]
+
+    lines += [f"ABRIDGE{k} [{name}] [d_{name}] to_logic" for k, name in enumerate(digital_in)]
+    lines += [f"ACORE [{' '.join('d_' + n for n in digital_in)}] [{' '.join('d_' + n for n in digital_out)}] null core",
+              f'.model core d_cosim simulation="ivlng" sim_args=["{harness_vvp(count)}"] delay=1p']
+    lines += [f"AOUT{k} [d_{name}] [{name}] to_analog" for k, name in enumerate(digital_out)]
+    lines += [f".model to_logic adc_bridge in_low={v / 2:.4f} in_high={v / 2:.4f} rise_delay=1p fall_delay=1p",
+              f".model to_analog dac_bridge out_low=0 out_high={v} out_undef={v / 2} t_rise=50p t_fall=50p",
+              f".tran 20p {t_stop:.4e}",
+              ".end"]
+
+    deck = corner.workdir / f"{pixels_label}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    spice.run(deck, corner.workdir)
+    time, waves = _load(corner.workdir, where)
+
+    edges = measure.crossings(time, waves["v(clkw)"], v / 2, "rise")
+    edges = edges[edges > edge0 - 1e-9]
+    if edges.size == 0:
+        raise SimulationError("CLKW never rose in the window")
+    t_edge0 = float(edges[0])
+    window_end = clock_edge(sync_cycle + 1 + window.last_edge) + 0.5e-9
+    t_read = t_stop - 0.2e-9
+    read = int(min(range(time.size), key=lambda n: abs(time[n] - t_read)))
+    span = t_stop - (edge0 - 2e-9)
+
+    results = []
+    for j, photon in enumerate(window.photons):
+        current = -waves[f"i(vdda{j})"]
+        i_idle = measure.mean_current(time, current, *t_idle)
+        q_window = measure.charge(time, current, edge0 - 2e-9, t_stop)
+        results.append({
+            "label": photon.label,
+            "t_photon": t_edge0_pixel + photon.offset,
+            "code": measure.bits_to_code([waves[f"v(code{j}_{k})"][read] for k in range(9, -1, -1)], v / 2),
+            "valid": waves[f"v(valid{j})"][read] > v / 2,
+            "strobes": measure.pulses(time, waves[f"v(xpix{j}.strobe)"], v / 2, edge0 - 1e-9, window_end),
+            "i_idle": i_idle,
+            "q_conversion": q_window - i_idle * span,
+        })
+    return t_edge0, results
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(window_factory, figures_from):
+    try:
+        corner = Corner.from_environment()
+        biases, insertion = lock_dll(corner)
+        window = window_factory()
+        t_edge0, results = whole_circuit(corner, window, biases, insertion)
+        figures = figures_from(window, t_edge0, results, biases, insertion)
+    except (SimulationError, measure.MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0

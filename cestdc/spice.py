@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------
+# spice.py   ngspice runs and their result files
+# ------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*(?:targ|from|at|$)")
+FAILED = re.compile(r"(measure\s+'?\w+'?\s+failed|failed\s+.*measure|Error:|ERROR|"
+                    r"Timestep too small|simulation\(s\) aborted|doAnalyses)", re.IGNORECASE)
+
+
+def expand(text):
+    """Replace the $ROOT token that decks use for project files."""
+    return text.replace("$ROOT", str(ROOT))
+
+
+def run(deck_path, workdir, timeout_s=3600):
+    """Run ngspice in batch mode and return its log; raise on any failure."""
+    deck_path = Path(deck_path)
+    log_path = Path(workdir) / (deck_path.stem + ".log")
+    env = dict(os.environ)
+    env.setdefault("PDK", "ihp-sg13g2")
+    with open(log_path, "w") as log:
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir, env=env,
+                                  stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{deck_path.name}: no result after {timeout_s} s") from error
+    text = log_path.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"{deck_path.name}: ngspice exit {done.returncode}, see {log_path}")
+    bad = [line for line in text.splitlines() if FAILED.search(line)]
+    if bad:
+        raise SimulationError(f"{deck_path.name}: {bad[0].strip()} (see {log_path})")
+    return text
+
+
+def measures(log_text, names):
+    """Pick the named .meas results out of an ngspice log; every name must be there."""
+    found = {}
+    for line in log_text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError("measures missing from the log: " + ", ".join(missing))
+    return {name: found[name.lower()] for name in names}
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors into (time, values[columns])."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no waveform file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable waveform file ({error})") from error
+    if table.shape[0] < 2 or table.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, found {table.shape[1]}")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise SimulationError(f"{path}: time does not increase")
+    return time, table[:, 1::2].T

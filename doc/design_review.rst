@@ -1,0 +1,88 @@
+======================================
+cestdc design review findings
+======================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it.
+The table lists every fault that was shown, the fix now in the design, and the run that covers it.
+A run named as pending is listed in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The strobe gate and the counter decided the strobed edge separately, so a photon at
+       5.3 ns could be strobed at one edge, counted at the next and strobed again (code 32
+       instead of 43).
+     - blocking
+     - One decision. EN clocks the capture of a shared Gray count, STROBE sets DONE, and only
+       one strobe reaches the latches in a window.
+     - conversion (two starts 10 ps either side of a code boundary, STROBE pulses counted per
+       pixel); tt in this release, every corner in ``signoff run``
+   * - R2
+     - The periphery's clock insertion delay (170 to 570 ps over corners) sat in the in-pixel
+       latency budget of 0.30 LSB.
+     - blocking
+     - The code is referred to edge 0 at the pixel's CLKW input. The insertion delay is an
+       array offset and is given per corner.
+     - conversion prints ``insertion_ps`` at every corner with one ``T_LAT``
+   * - R3
+     - REF came from a sharp launch copy and FB from a starved stage, so the two taps differed
+       by 32 to 55 ps and the line locked about 4.7% short.
+     - blocking
+     - REF taps the lead-in output and FB taps stage 16, through identical tap buffers. Every
+       line node carries one tap buffer, so every stage sees the same load.
+     - dll_lock ``replica_error_pct`` (sixteen stages alone)
+   * - R4
+     - The replica's own mismatch (sigma/4 of a period) was missing from the DNL budget.
+     - blocking
+     - Stage mismatch is designed to 3.5% with 5% as the limit, and the model draws a fresh
+       replica for each pixel.
+     - line_mismatch; linearity (pending)
+   * - R5
+     - At the rows' own limits the DNL budget summed to 0.76 LSB.
+     - margin
+     - The replica error is designed to 1.0%.
+     - dll_lock ``replica_error_pct`` against the 1.0% target
+   * - R6
+     - The array's 150 to 195 pF of bias load sat inside the loop, a pole far below crossover.
+     - blocking
+     - Replica legs inside the loop, array legs outside it, each array line under 50 pF.
+     - dll_lock with 50 pF on each array leg, ``array_bias_error_pct`` and ``array_ready_us``
+   * - R7
+     - An in-pixel synchronous counter cost 7.3 to 8.8 uA and broke the 12 uA logic row.
+     - blocking
+     - Shared Gray counter in the periphery, capture register in the pixel clocked once a
+       window.
+     - logic_flow power from an Icarus activity file (pending)
+   * - R8
+     - The codes ran from 1 to 1024 and the clamp made the last code two LSB wide.
+     - blocking
+     - CODE = 16 c + 15 - m with c = N - 1, no clamp, a negative code is invalid.
+     - Icarus logic bench end cases; conversion and tdc_full codes
+   * - R9
+     - A first-FB flag gated onto REF could make a false REF edge and hold the loop at the
+       fastest rail.
+     - blocking at fast corners
+     - The first FB edge enables the REF flip-flop through its D input.
+     - dll_lock from reset; release stepped through a period at ff_cold and ss_hot (pending)
+   * - R10
+     - A photon from before the window looked like a real photon at the first boundary.
+     - minor
+     - Such a photon is strobed at edge 1 with c = 0 and m = 16, so its code is -1 and VALID is
+       low.
+     - conversion start ``stale`` prints ``stale_valid``; Icarus logic bench
+   * - R11
+     - Whole-circuit benches needed 23 to 59 minutes, past the run limit.
+     - margin
+     - The DLL locks alone first, and the whole circuit starts from its biases with ``.ic``,
+       one pixel per start side by side.
+     - CPU time of every bench in the README

@@ -1,0 +1,42 @@
+* ------------------------------------------------------------------
+* pixel.sp   analog part of one TDC pixel
+* ------------------------------------------------------------------
+
+.subckt pixel SPAD VQ CLKW WIN CLR VBN VBP VREF EN DONE
++ Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 VDDA VSS
+
+* ------------------------------------------------------------------
+* Front end and line
+* ------------------------------------------------------------------
+XFRONT  SPAD VQ HIT VDDA VSS spad_frontend
+XLEAD   HIT X0 HITD VREF VBN VBP VDDA VSS lead_in
+XLINE   X0 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
++       STROBE VREF VBN VBP VDDA VSS fine_line
+XGATE   HITD WIN CLKW CLR EN STROBE DONE VDDA VSS strobe_gate
+
+* ------------------------------------------------------------------
+* Loads (estimates until the pixel is drawn)
+* ------------------------------------------------------------------
+* stage-16 tap sees the same load as the DLL's FB tap (one PFD clock input)
+CWTAP   TAP16 VSS 2f
+* capture register clocks (six flip-flops) and wire
+CWEN    EN    VSS 8f
+CWDONE  DONE  VSS 2f
+CWQ1    Q1    VSS 1f
+CWQ2    Q2    VSS 1f
+CWQ3    Q3    VSS 1f
+CWQ4    Q4    VSS 1f
+CWQ5    Q5    VSS 1f
+CWQ6    Q6    VSS 1f
+CWQ7    Q7    VSS 1f
+CWQ8    Q8    VSS 1f
+CWQ9    Q9    VSS 1f
+CWQ10   Q10   VSS 1f
+CWQ11   Q11   VSS 1f
+CWQ12   Q12   VSS 1f
+CWQ13   Q13   VSS 1f
+CWQ14   Q14   VSS 1f
+CWQ15   Q15   VSS 1f
+CWQ16   Q16   VSS 1f
+
+.ends pixel
