@@ -8,7 +8,8 @@
 .include $ROOT/levels/fine_line.sp
 .include $ROOT/levels/lead_in.sp
 
-.param ibias = 51.8u
+* fixture current for 125 ps a stage at tt
+.param ibias = 69u
 .param cbias = 45p
 
 * supplies
@@ -19,14 +20,14 @@ VREF  vref  0 {vdd/2}
 * bias fixture, stands in for the DLL bias mirror
 XMDP  vbp  vbp  vdd  vdd sg13_lv_pmos w=1.20u l=0.15u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 IBIAS vbp vbn {ibias}
-XMDN  vbn  vbn  0    0   sg13_lv_nmos w=0.80u l=0.18u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+XMDN  vbn  vbn  0    0   sg13_lv_nmos w=1.00u l=0.18u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * rest of the array on the bias lines
 CBN   vbn 0   {cbias}
 CBP   vbp vdd {cbias}
 
 * hit driver, 50 ohm source and two inverters
-VSRC  src 0 PULSE(0 {vdd} 1n 50p 50p 4.5n 20n)
+VSRC  src 0 PULSE(0 {vdd} 1n 50p 50p 7n 20n)
 RSRC  src drv 50
 XMD1P drvb drv  vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMD1N drvb drv  0   0   sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -43,7 +44,7 @@ XMLtrefN trefl tref 0   0   sg13_lv_nmos w=0.20u l=0.13u as=0.058p ad=0.058p ps=
 XMLtfbP tfbl tfb vdd vdd sg13_lv_pmos w=0.40u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
 XMLtfbN tfbl tfb 0   0   sg13_lv_nmos w=0.20u l=0.13u as=0.058p ad=0.058p ps=0.98u pd=0.98u
 
-.save v(hit) v(x0) v(xline.x1) v(xline.x2) v(xline.x3) v(xline.x4) v(xline.x5) v(xline.x6) v(xline.x7) v(xline.x8) v(xline.x9) v(xline.x10) v(xline.x11) v(xline.x12) v(xline.x13) v(xline.x14) v(xline.x15) v(xline.x16) i(vddl)
+.save v(vbn) v(vbp) v(hit) v(x0) v(xline.x1) v(xline.x2) v(xline.x3) v(xline.x4) v(xline.x5) v(xline.x6) v(xline.x7) v(xline.x8) v(xline.x9) v(xline.x10) v(xline.x11) v(xline.x12) v(xline.x13) v(xline.x14) v(xline.x15) v(xline.x16) i(vddl)
 
 * crossings of the photon edge
 .meas tran t0 when v(x0)={vdd/2} td=0.5n fall=1
@@ -95,13 +96,18 @@ XMLtfbN tfbl tfb 0   0   sg13_lv_nmos w=0.20u l=0.13u as=0.058p ad=0.058p ps=0.9
 
 * charge from the line supply, both edges, leakage removed
 .meas tran idle_current   avg i(vddl) from=0.2n to=0.9n
-.meas tran q_photon       integ i(vddl) from=0.9n to=5.4n
-.meas tran q_return       integ i(vddl) from=5.4n to=9.9n
-.meas tran photon_edge_fc param='-(q_photon - idle_current*4.5n)*1e15'
-.meas tran return_edge_fc param='-(q_return - idle_current*4.5n)*1e15'
+.meas tran q_photon       integ i(vddl) from=0.9n to=7.9n
+.meas tran q_return       integ i(vddl) from=7.9n to=14.9n
+.meas tran photon_edge_fc param='-(q_photon - idle_current*7n)*1e15'
+.meas tran return_edge_fc param='-(q_return - idle_current*7n)*1e15'
 .meas tran edge_charge_fc param='(photon_edge_fc + return_edge_fc)/2'
+.meas tran replica_current_ua param='(photon_edge_fc + return_edge_fc)/2'
 
-.tran 20p 9.9n
+* bias levels at the fixture
+.meas tran vbn_v find v(vbn) at=0.5n
+.meas tran vbp_v find v(vbp) at=0.5n
+
+.tran 20p 14.9n
 
 .control
 set num_threads=1

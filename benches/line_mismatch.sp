@@ -8,7 +8,8 @@
 .include $ROOT/levels/fine_line.sp
 .include $ROOT/levels/lead_in.sp
 
-.param ibias = 51.8u
+* fixture current for 125 ps a stage at tt
+.param ibias = 69u
 .param cbias = 45p
 
 * supplies
@@ -18,7 +19,7 @@ VREF  vref  0 {vdd/2}
 * bias fixture at the typical lock current
 XMDP  vbp  vbp  vdd  vdd sg13_lv_pmos w=1.20u l=0.15u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 IBIAS vbp vbn {ibias}
-XMDN  vbn  vbn  0    0   sg13_lv_nmos w=0.80u l=0.18u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+XMDN  vbn  vbn  0    0   sg13_lv_nmos w=1.00u l=0.18u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 CBN   vbn 0   {cbias}
 CBP   vbp vdd {cbias}
 

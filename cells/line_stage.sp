@@ -5,8 +5,8 @@
 .subckt line_stage IN OUT VBN VBP VDD VSS
 
 * starving devices
-XMPS  PS   VBP  VDD  VDD sg13_lv_pmos w=1.20u l=0.15u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XMNS  NS   VBN  VSS  VSS sg13_lv_nmos w=0.80u l=0.18u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+XMPS  PS   VBP  VDD  VDD sg13_lv_pmos w=1.26u l=0.15u as=0.3654p ad=0.3654p ps=3.1u pd=3.1u
+XMNS  NS   VBN  VSS  VSS sg13_lv_nmos w=1.00u l=0.18u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * inverter pair
 XMP   OUT  IN   PS   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u

@@ -2,18 +2,18 @@
 * strobe_gate.sp   one-strobe gate of the pixel
 * ------------------------------------------------------------------
 
-.subckt strobe_gate HITD WIN CLKW CLR EN STROBE DONE VDD VSS
+.subckt strobe_gate HIT WIN CLKW CLR EN STROBE DONE VDD VSS
 
 * ------------------------------------------------------------------
-* Arm: HITD . WIN . !DONE
+* Arm: HIT . WIN . !DONE
 * ------------------------------------------------------------------
-XMa1 armb  HITD  VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMa1 armb  HIT  VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMa2 armb  WIN   VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMa3 armb  doneb VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* HITD at the top of the stack sets the decision instant, so it gets the widest device
-XMa4 armb  HITD  arm1  VSS sg13_lv_nmos w=0.45u l=0.13u as=0.131p ad=0.131p ps=1.48u pd=1.48u
-XMa5 arm1  WIN   arm2  VSS sg13_lv_nmos w=0.45u l=0.13u as=0.131p ad=0.131p ps=1.48u pd=1.48u
-XMa6 arm2  doneb VSS   VSS sg13_lv_nmos w=0.45u l=0.13u as=0.131p ad=0.131p ps=1.48u pd=1.48u
+* HIT at the top of the stack sets the decision instant, so it gets the widest device
+XMa4 armb  HIT  arm1  VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMa5 arm1  WIN   arm2  VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMa6 arm2  doneb VSS   VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 
 * ------------------------------------------------------------------
 * Decision latch, transparent while CLKW is low
@@ -23,16 +23,16 @@ XMc1 clkwb CLKW  VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1
 XMc2 clkwb CLKW  VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 
 * input transmission gate
-XMt1 latch clkwb armb  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMt2 latch CLKW  armb  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMt1 latch clkwb armb  VSS sg13_lv_nmos w=0.80u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+XMt2 latch CLKW  armb  VDD sg13_lv_pmos w=0.80u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
 
 * EN drives the NAND below and the capture register clock
-XMe1 EN    latch VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMe2 EN    latch VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMe1 EN    latch VDD   VDD sg13_lv_pmos w=1.60u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
+XMe2 EN    latch VSS   VSS sg13_lv_nmos w=0.80u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
 
 * hold loop, closed while CLKW is high
-XMk1 hold  EN    VDD   VDD sg13_lv_pmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
-XMk2 hold  EN    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
+XMk1 hold  EN    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMk2 hold  EN    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XMk3 latch CLKW  hold  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 XMk4 latch clkwb hold  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 

@@ -9,16 +9,19 @@
 * Front end and line
 * ------------------------------------------------------------------
 XFRONT  SPAD VQ HIT VDDA VSS spad_frontend
-XLEAD   HIT X0 HITD VREF VBN VBP VDDA VSS lead_in
+XLEAD   HIT X0 TAP0 VREF VBN VBP VDDA VSS lead_in
 XLINE   X0 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
 +       STROBE VREF VBN VBP VDDA VSS fine_line
-XGATE   HITD WIN CLKW CLR EN STROBE DONE VDDA VSS strobe_gate
+* The decision takes HIT itself, one lead-in delay ahead of the line zero, so
+* the boundary offset is the gate delays less one locked stage delay
+XGATE   HIT WIN CLKW CLR EN STROBE DONE VDDA VSS strobe_gate
 
 * ------------------------------------------------------------------
 * Loads (estimates until the pixel is drawn)
 * ------------------------------------------------------------------
-* stage-16 tap sees the same load as the DLL's FB tap (one PFD clock input)
-CWTAP   TAP16 VSS 2f
+* both taps see the same load as the DLL's REF and FB taps (one PFD clock input)
+CWTAP0  TAP0  VSS 2f
+CWTAP16 TAP16 VSS 2f
 * capture register clocks (six flip-flops) and wire
 CWEN    EN    VSS 8f
 CWDONE  DONE  VSS 2f

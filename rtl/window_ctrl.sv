@@ -31,14 +31,16 @@ module window_ctrl (
 
     // TEST is latched with SYNC, so it cannot change a window in progress.
     always_ff @(posedge CLK or negedge RST_N) begin
+        // CLR stays high through reset and one period after it, so every pixel's
+        // DONE flag, which powers up at random, is cleared before the first window.
         if (!RST_N) begin
-            state        <= IDLE;
+            state        <= CLEARING;
             short_window <= 1'b0;
             edge_index   <= 7'd0;
             CKEN         <= 1'b0;
             WIN          <= 1'b0;
             LOAD         <= 1'b0;
-            CLR          <= 1'b0;
+            CLR          <= 1'b1;
         end else begin
             case (state)
                 IDLE: if (SYNC) begin

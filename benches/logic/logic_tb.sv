@@ -254,7 +254,7 @@ module logic_tb;
         repeat (6) @(posedge clk);
         #0.3 rst_n = 1'b0;
         #0.1;
-        check(!cken && !win && !load && !clr, "reset clears the window");
+        check(!cken && !win && !load && clr, "reset stops the window and clears every DONE");
         check(gray == gray_of(63), "reset presets the counter");
         for (int j = 0; j < NPIX; j++)
             check(code[j] == 0 && !valid[j], $sformatf("reset clears pixel %0d", j));
