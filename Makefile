@@ -9,7 +9,7 @@ RTL      := rtl/window_ctrl.sv rtl/gray_counter.sv rtl/pixel_logic.sv
 HARNESS  := benches/cosim/tdc_harness.sv
 PIXELS   := 13 3
 
-.PHONY: all cosim test unit signoff clean
+.PHONY: all cosim logic test unit signoff clean
 
 all: cosim
 
@@ -24,10 +24,23 @@ $(BUILD)/cosim/tdc_harness_%.vvp: $(RTL) $(HARNESS)
 	$(IVERILOG) -g2012 -s tdc_harness -P tdc_harness.NPIX=$* -o $@ $(RTL) $(HARNESS)
 
 # ------------------------------------------------------------------
+# Logic testbench (Icarus)
+# ------------------------------------------------------------------
+
+$(BUILD)/logic/logic_tb.vvp: $(RTL) benches/logic/logic_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s logic_tb -o $@ benches/logic/logic_tb.sv $(RTL)
+
+logic: $(BUILD)/logic/logic_tb.vvp
+	vvp -n $< | tee $(BUILD)/logic/logic_tb.log
+	grep -qx 'failures = 0' $(BUILD)/logic/logic_tb.log
+	grep -qx 'reset_unknown_outputs = 0' $(BUILD)/logic/logic_tb.log
+
+# ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
 
-unit:
+unit: logic
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -7,28 +7,28 @@
 * ------------------------------------------------------------------
 * Reference current
 * ------------------------------------------------------------------
-* IREF diode, two units of 2.5 uA; the pump and buffer copy this unit
-XMR1  IREF  IREF  VSS   VSS sg13_lv_nmos w=2.00u l=1.00u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMR2  IREF  IREF  VSS   VSS sg13_lv_nmos w=2.00u l=1.00u as=0.580p ad=0.580p ps=4.58u pd=4.58u
+* IREF diode, two NMOS units of 2.5 uA. The long channel keeps every copy
+* within a few percent over the drain voltages of the pump and buffer.
+XMR1  IREF  IREF  VSS   VSS sg13_lv_nmos w=1.00u l=4.00u as=0.290p ad=0.290p ps=2.58u pd=2.58u
+XMR2  IREF  IREF  VSS   VSS sg13_lv_nmos w=1.00u l=4.00u as=0.290p ad=0.290p ps=2.58u pd=2.58u
 XCR   IREF  VSS   cap_cmim w=10u l=10u
 
 * PMOS reference for the pump's up source, one unit
-XMB1  PBIAS IREF  VSS   VSS sg13_lv_nmos w=2.00u l=1.00u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMB2  PBIAS PBIAS VDD   VDD sg13_lv_pmos w=4.00u l=1.00u as=1.160p ad=1.160p ps=8.58u pd=8.58u
+XMB1  PBIAS IREF  VSS   VSS sg13_lv_nmos w=1.00u l=4.00u as=0.290p ad=0.290p ps=2.58u pd=2.58u
+XMB2  PBIAS PBIAS VDD   VDD sg13_lv_pmos w=3.00u l=4.00u as=0.870p ad=0.870p ps=6.58u pd=6.58u
 XCB   PBIAS VDD   cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------
 * Control voltage to current
 * ------------------------------------------------------------------
 XMV   pg    VCTRL vs    VSS sg13_lv_nmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XRV   vs    VSS   VSS   rhigh w=0.5u l=13u
+XRV   vs    VSS   VSS   rhigh w=0.5u l=34u
 
-* floor current, half a unit, bounds the longest delay
-XMF   pg    IREF  VSS   VSS sg13_lv_nmos w=1.00u l=1.00u as=0.290p ad=0.290p ps=2.58u pd=2.58u
+* floor current, half an NMOS unit, bounds the longest delay
+XMF   pg    IREF  VSS   VSS sg13_lv_nmos w=0.50u l=4.00u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* current reference of the legs
+* current reference of the legs, a quarter of each leg
 XMG1  pg    pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMG2  pg    pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
 XMG3  ng    pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
 XMG4  ng    ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
 

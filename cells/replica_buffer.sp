@@ -4,19 +4,17 @@
 
 .subckt replica_buffer INP INN OUT NBIAS VDD VSS
 
-* tail, four IREF units; long channel keeps its saturation voltage low
-XMT1  tail  NBIAS VSS   VSS sg13_lv_nmos w=2.00u l=1.00u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMT2  tail  NBIAS VSS   VSS sg13_lv_nmos w=2.00u l=1.00u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMT3  tail  NBIAS VSS   VSS sg13_lv_nmos w=2.00u l=1.00u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMT4  tail  NBIAS VSS   VSS sg13_lv_nmos w=2.00u l=1.00u as=0.580p ad=0.580p ps=4.58u pd=4.58u
+* tail, two NMOS units of 2.5 uA
+XMT1  tail  NBIAS VSS   VSS sg13_lv_nmos w=1.00u l=4.00u as=0.290p ad=0.290p ps=2.58u pd=2.58u
+XMT2  tail  NBIAS VSS   VSS sg13_lv_nmos w=1.00u l=4.00u as=0.290p ad=0.290p ps=2.58u pd=2.58u
 
 * input pair, wide for a low gate drive so VCTRL can sit near the NMOS threshold
-XMI1  mir   INP   tail  VSS sg13_lv_nmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMI2  OUT   INN   tail  VSS sg13_lv_nmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
+XMI1  mir   INP   tail  VSS sg13_lv_nmos w=8.00u l=2.00u as=2.320p ad=2.320p ps=16.58u pd=16.58u
+XMI2  OUT   INN   tail  VSS sg13_lv_nmos w=8.00u l=2.00u as=2.320p ad=2.320p ps=16.58u pd=16.58u
 
 * mirror load
-XML1  mir   mir   VDD   VDD sg13_lv_pmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XML2  OUT   mir   VDD   VDD sg13_lv_pmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
+XML1  mir   mir   VDD   VDD sg13_lv_pmos w=8.00u l=2.00u as=2.320p ad=2.320p ps=16.58u pd=16.58u
+XML2  OUT   mir   VDD   VDD sg13_lv_pmos w=8.00u l=2.00u as=2.320p ad=2.320p ps=16.58u pd=16.58u
 
 * output capacitor: sets the dominant pole and absorbs the pump current for
 * the length of a pulse, 18 um square, 0.49 pF

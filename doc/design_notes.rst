@@ -25,6 +25,24 @@ PMOS of the kit's low-voltage devices delivers about half the NMOS current (211 
 400 uA/um at tt), so the rising STROBE edge stays the slow one.
 
 
+1.3 DONE powered up set and blocked the first window
+----------------------------------------------------
+
+In the first pixel run with the co-simulated logic, DONE came up high from the operating point,
+so HIT never armed the decision latch and LOAD then took a stale thermometer as valid. CLR was
+low during reset. window_ctrl now holds CLR high through reset and for one period after it, so
+every DONE flag is cleared before the first window (Icarus logic bench updated to expect it).
+
+1.4 Decision on the lead-in tap put the boundary offset past one LSB
+--------------------------------------------------------------------
+
+With the decision latch fed from the lead-in's tap, a block run at tt (photon stepped by 50 ps
+around a CLKW edge, fixture bias) found the decision about 130 ps ahead of the edge and m = 2 at
+the boundary, so the boundary offset b was two LSB. The latch setup, the tap inverter and CLKW to
+STROBE add up to about 370 ps. The decision now takes HIT itself, one lead-in delay ahead of the
+line zero, and the NAND3, the input gate and the EN inverter were widened. The same sweep now
+reads m = 0 just before the decision and m = 16 just after it.
+
 2 Fine line
 ===========
 
@@ -73,3 +91,80 @@ pair has no path from A to B.
 When STROBE fell, the PMOS half of the track switches reconnected A and B at once, while the
 gating NANDs stayed enabled for two more gate delays, so a resolved 0 could be rewritten. STROBE
 is now a third input of each gating NAND and closes it as soon as it falls.
+
+
+3 Front end, clock gate and logic
+=================================
+
+3.1 Co-simulated ports wider than 32 bits
+-----------------------------------------
+
+The Icarus shim of d_cosim holds each port in one 32-bit word. A 33-bit input lost its most
+significant bit and a 33-bit output hung ngspice. The harness now cuts each vector into ten ports
+of at most 32 bits, which the shim joins again in declaration order.
+
+3.2 An input band clocked every flip-flop twice
+-----------------------------------------------
+
+An adc_bridge whose in_low lies below in_high passes x between them, and 0 to x to 1 clocked the
+flip-flops twice, so the count jumped and the window ended early. Each harness input now keeps its
+last known bit, and the benches use a single threshold at half the supply.
+
+3.3 Delayed outputs reversed time in the shim
+---------------------------------------------
+
+An output event at a time chosen inside the logic (the Gray count delayed to the pixels) made the
+shim report a time reversal whenever ngspice rejected a step. The count is delayed only inside
+the harness, and the output vector carries the undelayed count.
+
+3.4 A late EN read the new count
+--------------------------------
+
+With no delay between the counter and the capture registers, an EN rising just after a CLKW edge
+captured the new count, which is the failure of R1. The harness delays the count to the pixels by
+150 ps, the least hold that the strobe gate may rely on.
+
+3.5 A run command and a measure ran the co-simulation twice
+-----------------------------------------------------------
+
+A ``run`` in the control block of a batch deck that also holds ``.meas`` lines ran the transient
+twice, and the second pass stopped with "This VVP simulation has already run". Decks with d_cosim
+now take their figures from ``wrdata`` after one ``run`` and hold no ``.meas``.
+
+3.6 wrdata with many vectors crashed
+------------------------------------
+
+``wrdata`` with 64 or more vectors ended ngspice 45 with a segmentation fault in some decks. Each
+command now writes at most eight vectors.
+
+3.7 RST_N starting low never reset the logic
+--------------------------------------------
+
+An RST_N that starts at 0 gives no falling edge, so the asynchronous reset never fired. The
+benches start RST_N high and pulse it low for 1 ns.
+
+3.8 Array clock edges too slow on 5 pF
+--------------------------------------
+
+The first clock driver gave 162 ps (tt) and 247 ps (ss_hot) CLKW edges on the 5 pF array load.
+The last stage was enlarged to 960 um / 396 um, which gives 96 ps at ss_hot.
+
+3.9 Photon to HIT latency spread
+--------------------------------
+
+A 0.6 um sense PMOS gave 62 to 94 ps from photon to HIT over the corners. At 1.2 um the spread is
+51 to 79 ps, which leaves room in the 0.30 LSB latency budget.
+
+
+9 Benches
+=========
+
+9.1 The DLL alone ran at ten clock cycles a minute
+--------------------------------------------------
+
+The first whole-circuit bench locked the DLL for 260 cycles with the clock gate attached and
+``reltol=1e-4``, and had not finished after 20 CPU minutes. ``rusage`` on a 20-cycle run showed
+2520 time points and 12239 iterations, 88% of the time in device evaluation of about 900 PSP
+transistors, 38 of them in every sense latch. The lock phase now runs 110 cycles with the default
+``reltol``, the clock insertion delay comes from a separate four-cycle run of the clock gate, and
+the whole circuit starts ten cycles before its window.

@@ -86,3 +86,59 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - The DLL locks alone first, and the whole circuit starts from its biases with ``.ic``,
        one pixel per start side by side.
      - CPU time of every bench in the README
+
+2 Findings of the second review
+===============================
+
+A second review worked five more cases through the plan. Every case held for the plan as it was
+written. The table gives the fix now in the design and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The previous window left m = 5 in the latches. A photon before edge 0 holds HIT high
+       until 1.5 ns after edge 0, EN rises and falls in the first low phase, no strobe follows,
+       and a flag set by EN reports code 10 as valid.
+     - blocking
+     - The valid flag is DONE, which only STROBE sets, sampled when LOAD rises. A photon that
+       passed all 16 stages before edge 1 still gives code -1, which is invalid.
+     - Icarus logic bench (EN without DONE, code -1); conversion start ``stale``
+   * - S2
+     - A photon in the last period is strobed by edge 64, and WIN falling just after it would
+       load CODE before the latches and the ones count have settled.
+     - blocking
+     - window_ctrl raises LOAD two periods after the last edge and CLR one period later. SYNC is
+       accepted only after CLR, and CLR is also held through reset.
+     - Icarus logic bench window timing; tdc_full start ``late`` (period 63); the STROBE to
+       CODE constraint comes with the logic flow (pending)
+   * - S3
+     - The coarse-fine boundary offset b was aimed at zero. Gate delays 30% short at ff_cold
+       give b = -37 ps, so every code 16 c + 15 is 0.3 LSB wide too much and the DNL model
+       does not see it.
+     - blocking
+     - The strobe gate decides on HIT itself, one lead-in delay ahead of the line zero, so b is
+       the gate delays less one locked stage delay. A block run at tt (photon stepped by 50 ps
+       around an edge) reads m = 0 at the decision and m = 16 just after it, so b lies inside
+       one LSB there.
+     - b at every corner and in the model is open (``boundary_offset`` in the pending list)
+   * - S4
+     - 16 mA of array current through 0.3 ohm of grid puts the middle pixels 5 mV below the
+       replica, which slows the line by about 1.7%, three times the pixel-against-replica term.
+     - blocking
+     - The grid must hold the drop from the replica to the farthest pixel to 1 mV on each rail.
+       The whole-circuit benches run every pixel 1 mV below VDD and 1 mV above ground.
+     - conversion and tdc_full; the model's share is open with the model
+   * - S5
+     - The array legs carry about 15 uA each into 50 pF, a time constant near 500 ns, so they
+       need microseconds, not 200 cycles, to settle to 0.2%.
+     - blocking
+     - The array biases get their own ready time, measured in dll_lock (``array_ready_us``),
+       and no window may start before it. The 200-cycle row still judges the replica.
+     - dll_lock; the whole-circuit benches start the array legs at their settled value

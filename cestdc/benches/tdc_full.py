@@ -14,7 +14,7 @@ def starts():
     photons = [Photon("early", design.T_LAT + 3 * design.PERIOD + 2.5 * design.LSB),
                Photon("middle", design.T_LAT + 31 * design.PERIOD + 8.3 * design.LSB),
                Photon("late", design.T_LAT + 63 * design.PERIOD + 13.7 * design.LSB)]
-    return Window(design.FULL, photons)
+    return Window(design.FULL, photons, recover=True)
 
 
 def figures(window, t_edge0, results, biases, insertion):

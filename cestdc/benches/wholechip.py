@@ -14,14 +14,17 @@ from cestdc.spice import ROOT, SimulationError
 LEVELS = ["line_cell", "fine_line", "lead_in", "pixel", "dll"]
 CLOCK_DELAY = 1e-9          # first CLK rising edge
 RESET_CYCLES = 5            # DLL reset after power-up
-LOCK_CYCLES = 260           # DLL alone, from reset
-SETTLE_CYCLES = 50          # whole circuit from the locked state
+LOCK_CYCLES = 110           # DLL alone, from reset
+SETTLE_CYCLES = 10          # whole circuit from the locked state
 ARRAY_BIAS_LOAD = "50p"     # rest of the array on each bias line
 ARRAY_CLOCK_LOAD = "5p"     # rest of the array on CLKW
 ARRAY_LINE_LOAD = "1p"      # WIN and CLR wires across the array
+ARRAY_REF_LOAD = "5p"       # latch reference line
 LINE_DRIVE = 200             # ohm, WIN and CLR drivers
 LOCAL_DRIVE = 1e3           # ohm, CKEN into the clock gate
 VQ = 0.2                    # V, quench gate bias
+RECOVERY = 30e-9            # s, SPAD recharge and line return after a photon
+GRID_DROP = 1e-3            # V, on each rail from the replica to the farthest pixel
 BREAKDOWN = 10              # V, SPAD model; the anode sits this far below ground
 
 
@@ -54,6 +57,7 @@ class Photon:
 class Window:
     last_edge: int
     photons: list = field(default_factory=list)
+    recover: bool = False    # run on until every pixel has recharged, for its charge
 
 
 def clock_edge(cycle):
@@ -66,7 +70,7 @@ def _head(corner, title, control=()):
              f".include {corner.netlist}"]
     lines += [f".include {ROOT}/levels/{name}.sp" for name in LEVELS]
     lines += [f".include {ROOT}/benches/models/spad_model.sp",
-              ".option method=gear reltol=1e-4",
+              ".option method=gear",
               ".control", "set num_threads=1", *control, ".endc"]
     return lines
 
@@ -86,7 +90,7 @@ def _supplies(corner):
 # ------------------------------------------------------------------
 
 def lock_dll(corner):
-    """Lock the DLL alone and return its settled biases and the clock insertion delay."""
+    """Lock the DLL alone and return its settled nodes."""
     v = corner.vdd
     t_release = clock_edge(RESET_CYCLES) - 0.5e-9
     t_stop = clock_edge(LOCK_CYCLES)
@@ -96,23 +100,45 @@ def lock_dll(corner):
     lines += [f"VRST rst 0 pwl(0 {v} {t_release:.4e} {v} {t_release + 50e-12:.4e} 0)",
               "XDLL clk rst iref vctrl vbn vbp vref vdd 0 dll",
               f"CBN vbn 0 {ARRAY_BIAS_LOAD}",
-              f"CBP vbp 0 {ARRAY_BIAS_LOAD}",
-              f"CREF vref 0 {ARRAY_LINE_LOAD}",
-              f"VCKEN cken 0 {v}",
-              "XGATE clk cken clkw vdd 0 clock_gate",
-              f"CCLKW clkw 0 {ARRAY_CLOCK_LOAD}",
+              f"CBP vbp vdd {ARRAY_BIAS_LOAD}",
+              f"CREF vref 0 {ARRAY_REF_LOAD}",
               f".tran 20p {t_stop:.4e}"]
-    names = ["vctrl", "vbn", "vbp", "vref"]
+    names = ["vctrl", "xdll.vbn_r", "xdll.vbp_r", "vref"]
     for name in names:
-        lines.append(f".meas tran {name}_end avg v({name}) from={average_from:.4e} to={t_stop:.4e}")
-    edge = LOCK_CYCLES - 2
-    lines.append(f".meas tran insertion trig v(clk) val={v / 2} rise={edge} targ v(clkw) val={v / 2} rise={edge}")
+        lines.append(f".meas tran {_flat(name)}_end avg v({name}) from={average_from:.4e} to={t_stop:.4e}")
     lines += [".end"]
     deck = corner.workdir / "dll_phase.sp"
     deck.write_text("\n".join(lines) + "\n")
     log = spice.run(deck, corner.workdir)
-    found = spice.measures(log, [f"{name}_end" for name in names] + ["insertion"])
-    return {name: found[f"{name}_end"] for name in names}, found["insertion"]
+    found = spice.measures(log, [f"{_flat(name)}_end" for name in names])
+    settled = {name: found[f"{_flat(name)}_end"] for name in names}
+
+    # The array legs copy the replica legs once they have settled, which takes
+    # microseconds on 50 pF, so the whole circuit starts them at the replica values.
+    settled["vbn"] = settled["xdll.vbn_r"]
+    settled["vbp"] = settled["xdll.vbp_r"]
+    return settled
+
+
+def clock_insertion(corner):
+    """CLK to CLKW delay of the clock gate on the array's clock load."""
+    v = corner.vdd
+    edge = 3
+    lines = _head(corner, "cestdc clock insertion")
+    lines += _supplies(corner)
+    lines += [f"VCKEN cken 0 {v}",
+              "XGATE clk cken clkw vdd 0 clock_gate",
+              f"CCLKW clkw 0 {ARRAY_CLOCK_LOAD}",
+              f".tran 20p {clock_edge(edge + 1):.4e}",
+              f".meas tran insertion trig v(clk) val={v / 2} rise={edge} targ v(clkw) val={v / 2} rise={edge}",
+              ".end"]
+    deck = corner.workdir / "insertion.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return spice.measures(spice.run(deck, corner.workdir), ["insertion"])["insertion"]
+
+
+def _flat(node):
+    return node.replace(".", "_")
 
 
 # ------------------------------------------------------------------
@@ -160,8 +186,9 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     edge0 = clock_edge(sync_cycle + 1)
     t_edge0_pixel = edge0 + insertion
     t_load = clock_edge(sync_cycle + 1 + window.last_edge + 2)
-    t_stop = t_load + 1.5e-9
-    t_idle = (clock_edge(10), clock_edge(sync_cycle - 2))
+    last_photon = t_edge0_pixel + max(photon.offset for photon in window.photons)
+    t_stop = max(t_load + 1.5e-9, last_photon + RECOVERY if window.recover else 0)
+    t_idle = (clock_edge(3), clock_edge(sync_cycle - 1))
 
     vectors = ["v(clkw)"]
     for j in range(count):
@@ -179,10 +206,11 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
               f"VTEST test 0 {v if window.last_edge == design.SHORT else 0}",
               f"VQ vq 0 {VQ}",
               f"VANODE anode 0 {-BREAKDOWN}",
+              f"VSSA vssa 0 {GRID_DROP}",
               "XDLL clk rst iref vctrl vbn vbp vref vdd 0 dll",
               f"CBN vbn 0 {ARRAY_BIAS_LOAD}",
-              f"CBP vbp 0 {ARRAY_BIAS_LOAD}",
-              f"CREF vref 0 {ARRAY_LINE_LOAD}",
+              f"CBP vbp vdd {ARRAY_BIAS_LOAD}",
+              f"CREF vref 0 {ARRAY_REF_LOAD}",
               f"RCKEN cken_drive cken {LOCAL_DRIVE}",
               "XGATE clk cken clkw vdd 0 clock_gate",
               f"CCLKW clkw 0 {ARRAY_CLOCK_LOAD}",
@@ -198,9 +226,9 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     for j, photon in enumerate(window.photons):
         t_trigger = t_edge0_pixel + photon.offset
         q = " ".join(f"q{j}_{k}" for k in range(1, 17))
-        lines += [f"VDDA{j} vdda{j} 0 {v}",
+        lines += [f"VDDA{j} vdda{j} 0 {v - GRID_DROP}",
                   f"XSPAD{j} spad{j} anode spad_model tphoton={t_trigger:.5e} vbd={BREAKDOWN}",
-                  f"XPIX{j} spad{j} vq clkw win clr vbn vbp vref en{j} done{j} {q} vdda{j} 0 pixel"]
+                  f"XPIX{j} spad{j} vq clkw win clr vbn vbp vref en{j} done{j} {q} vdda{j} vssa pixel"]
         digital_in += [f"en{j}", f"done{j}"] + [f"q{j}_{k}" for k in range(16, 0, -1)]
         digital_out += [f"code{j}_{k}" for k in range(9, -1, -1)] + [f"valid{j}"]
 
@@ -253,7 +281,8 @@ def report(figures):
 def main(window_factory, figures_from):
     try:
         corner = Corner.from_environment()
-        biases, insertion = lock_dll(corner)
+        insertion = clock_insertion(corner)
+        biases = lock_dll(corner)
         window = window_factory()
         t_edge0, results = whole_circuit(corner, window, biases, insertion)
         figures = figures_from(window, t_edge0, results, biases, insertion)

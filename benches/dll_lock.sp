@@ -1,0 +1,51 @@
+* dll_lock: DLL from reset with the array bias load
+
+* ------------------------------------------------------------------
+* dll_lock.sp   DLL lock from reset with the array bias load
+* ------------------------------------------------------------------
+
+.include $ROOT/levels/line_cell.sp
+.include $ROOT/levels/fine_line.sp
+.include $ROOT/levels/lead_in.sp
+.include $ROOT/levels/dll.sp
+
+.param release = 10.5n
+
+* supplies
+VDD   vdd        0 {vdd}
+
+* clock, 50 ohm source with 50 ps edges
+VCLK  clk_source 0 PULSE(0 {vdd} 0.975n 50p 50p 0.95n 2n)
+RCLK  clk_source clk 50
+
+* reset, released after five cycles
+VRST  rst        0 PWL(0 {vdd} {release} {vdd} {release + 50p} 0)
+
+* reference current, 10 Mohm output resistance
+IREF  vdd        iref 5u
+RIREF vdd        iref 10meg
+
+XDLL  clk rst iref vctrl vbn vbp vref vdd 0 dll
+
+* array loads: bias lines of 1024 pixels, latch reference line
+CBN   vbn        0   50p
+CBP   vbp        vdd 50p
+CREF  vref       0   5p
+
+.save v(rst) v(xdll.x0) v(xdll.xline.x16) v(vbn) v(vbp) v(xdll.vbn_r) v(xdll.vbp_r) i(vdd) v(vctrl) v(vref)
+.tran 20p 522n
+
+.control
+set num_threads=1
+run
+wrdata dll_lock.txt v(rst) v(xdll.x0) v(xdll.xline.x16) v(vbn) v(vbp) v(xdll.vbn_r) v(xdll.vbp_r) i(vdd)
+quit
+.endc
+
+* settled biases for the whole-circuit benches
+.meas tran vctrl_end avg v(vctrl) from=482n to=522n
+.meas tran vbn_end   avg v(vbn)   from=482n to=522n
+.meas tran vbp_end   avg v(vbp)   from=482n to=522n
+.meas tran vref_end  avg v(vref)  from=482n to=522n
+
+.end

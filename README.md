@@ -1,0 +1,83 @@
+# cestdc
+
+cestdc is an in-pixel time-to-digital converter for SPAD fluorescence-lifetime image sensors on
+IHP SG13G2. Each pixel converts the arrival time of the first photon in a 128 ns window into a
+10-bit code with a 125 ps LSB. A 6-bit Gray count of the 500 MHz clock, shared by the array,
+gives the coarse part, and a 16-stage current-starved inverter line in the pixel, with a
+sense latch on every stage, interpolates the last fraction of a period. A delay-locked loop at
+the array periphery locks a replica of the pixel line to one clock period and drives the
+starving biases of every pixel, so the LSB follows process, supply and temperature without trim.
+
+## 1 Block diagram
+
+The periphery serves an array of 32 x 32 pixels.
+
+```
+  periphery                                                       pixel
+  CLK ─┬─► clock_gate ──────── CLKW ────────┬──► strobe_gate ◄── HIT ◄── spad_frontend ◄── SPAD
+  SYNC ┼─► window_ctrl (SV) ── CKEN, WIN ───┤      │ EN, DONE          STROBE
+  TEST ┘   gray_counter (SV, CLKW) ── GRAY ─┼──► pixel_logic (SV)    HIT ──► lead_in ──► fine_line
+       │                                    │      CODE[9:0], VALID ◄──────── Q[16:1] ─────┘
+       └─► dll: lead_in, replica fine_line, pfd, charge_pump, replica_buffer,
+                loop_filter, bias_mirror ── VBN, VBP, VREF ──────────────────► every pixel
+```
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Getting started
+
+The first command installs what a fresh machine lacks, builds the co-simulated logic and runs
+one conversion of twelve photons at the typical corner. The second runs the unit tests and the
+whole sign-off, as CI does.
+
+```
+python3 -m pip install -r requirements.txt && make && signoff sim signoff/cestdc.toml conversion --corner tt
+make test
+```
+
+## 4 Assumptions
+
+The figures rest on the following assumptions.
+
+| item | value |
+|---|---|
+| SPAD (bench model) | 30 fF cathode capacitance with routing, 10 V breakdown (anode at -10 V, excess bias equal to VDD), 1 kohm series resistance, 40 uA latching current |
+| quench gate bias VQ | 0.2 V |
+| array | 32 x 32 pixels: 50 pF on each array bias line, 5 pF on CLKW, 5 pF on VREF, 1 pF on WIN and CLR |
+| reference plane of the code | edge 0 at the pixel's CLKW input; the clock insertion delay of the periphery is an array offset given per corner |
+| supply drop, replica to farthest pixel | at most 1 mV on each rail |
+| reference current | 5 uA into IREF |
+
+## 5 Verification
+
+Every bench is a plain ngspice deck or a Python command bench under `cestdc/benches`, run by
+`signoff` at the corners of `signoff/cestdc.limits.toml` (tt, ss_hot, ss_cold, ff_cold, ff_hot).
+The whole-circuit benches first lock the DLL alone from reset, then start every block as
+transistors from the locked biases with `.ic`, with the logic co-simulated in Icarus and one
+pixel per photon side by side. The table lists the benches and the CPU time of one run at tt.
+
+| bench | what runs | CPU at tt |
+|---|---|---|
+| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | CPU_DLL |
+| buffer_ac | replica buffer, loop broken at its output, four control voltages | CPU_BUF |
+| line_delay | lead-in and fine line at the fixture bias | 15 s |
+| line_mismatch | the same, one fixed-seed mismatch sample | 10 s a sample |
+| front_end | SPAD model, front end and lead-in | 3 s |
+| clock_insertion | clock gate on the 5 pF array clock load | 1 s |
+| conversion | DLL lock (110 cycles), then 13 pixels in one 8-count window | CPU_CONV |
+| tdc_full | DLL lock (110 cycles), then 3 pixels in one 64-count window and their recharge | CPU_FULL |
+
+The Python measurements have pytest tests in `tests/`, and the logic has a self-checking Icarus
+testbench, run with
+`iverilog -g2012 -s logic_tb -o build/logic/logic_tb.vvp benches/logic/logic_tb.sv rtl/*.sv && vvp -n build/logic/logic_tb.vvp`.
+The planted fault `tests/faults/replica_buffer_cap.patch` shrinks the replica buffer's output
+capacitor and must fail the phase-margin row.
+
+## 6 Tools
+
+The project needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog
+(co-simulated through ngspice's d_cosim), Python 3 with numpy, scipy, matplotlib and pytest, and
+`signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is
+signed off. Rows and parts that are not met or not built yet are listed in `signoff/pending`.
