@@ -15,7 +15,7 @@ LEVELS = ["line_cell", "fine_line", "lead_in", "pixel", "dll"]
 CLOCK_DELAY = 1e-9          # first CLK rising edge
 RESET_CYCLES = 5            # DLL reset after power-up
 LOCK_CYCLES = 110           # DLL alone, from reset
-SETTLE_CYCLES = 10          # whole circuit from the locked state
+SETTLE_CYCLES = 6           # whole circuit from the locked state
 ARRAY_BIAS_LOAD = "50p"     # rest of the array on each bias line
 ARRAY_CLOCK_LOAD = "5p"     # rest of the array on CLKW
 ARRAY_LINE_LOAD = "1p"      # WIN and CLR wires across the array
@@ -57,7 +57,7 @@ class Photon:
 class Window:
     last_edge: int
     photons: list = field(default_factory=list)
-    recover: bool = False    # run on until every pixel has recharged, for its charge
+
 
 
 def clock_edge(cycle):
@@ -186,8 +186,7 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     edge0 = clock_edge(sync_cycle + 1)
     t_edge0_pixel = edge0 + insertion
     t_load = clock_edge(sync_cycle + 1 + window.last_edge + 2)
-    last_photon = t_edge0_pixel + max(photon.offset for photon in window.photons)
-    t_stop = max(t_load + 1.5e-9, last_photon + RECOVERY if window.recover else 0)
+    t_stop = t_load + 1.5e-9
     t_idle = (clock_edge(3), clock_edge(sync_cycle - 1))
 
     vectors = ["v(clkw)"]
@@ -269,6 +268,7 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
             "strobes": measure.pulses(time, waves[f"v(xpix{j}.strobe)"], v / 2, edge0 - 1e-9, window_end),
             "i_idle": i_idle,
             "q_conversion": q_window - i_idle * span,
+            "recovered": t_edge0_pixel + photon.offset + RECOVERY <= t_stop,
         })
     return t_edge0, results
 
