@@ -9,7 +9,7 @@ RTL      := rtl/window_ctrl.sv rtl/gray_counter.sv rtl/pixel_logic.sv
 HARNESS  := benches/cosim/tdc_harness.sv
 PIXELS   := 13 3
 
-.PHONY: all cosim logic test unit signoff clean
+.PHONY: all cosim logic test unit signoff conversion tdc_full clean
 
 all: cosim
 
@@ -47,6 +47,16 @@ signoff: all
 	signoff run signoff/cestdc.toml
 
 test: all unit signoff
+
+# ------------------------------------------------------------------
+# Whole-circuit runs at tt, too long for sign-off yet; results land in
+# build/signoff/cestdc.sim.BENCH/spec
+# ------------------------------------------------------------------
+
+WHOLE := benches/whole_circuit.toml
+
+conversion tdc_full: all
+	signoff sim $(WHOLE) $@ --corner tt
 
 clean:
 	rm -rf $(BUILD) spec
