@@ -156,10 +156,10 @@ A 0.6 um sense PMOS gave 62 to 94 ps from photon to HIT over the corners. At 1.2
 51 to 79 ps, which leaves room in the 0.30 LSB latency budget.
 
 
-9 Benches
+4 Benches
 =========
 
-9.1 The DLL alone ran at ten clock cycles a minute
+4.1 The DLL alone ran at ten clock cycles a minute
 --------------------------------------------------
 
 The first whole-circuit bench locked the DLL for 260 cycles with the clock gate attached and
@@ -168,3 +168,15 @@ The first whole-circuit bench locked the DLL for 260 cycles with the clock gate 
 transistors, 38 of them in every sense latch. The lock phase now runs 110 cycles with the default
 ``reltol``, the clock insertion delay comes from a separate four-cycle run of the clock gate, and
 the whole circuit starts ten cycles before its window.
+
+4.2 The whole circuit did not finish within an hour
+---------------------------------------------------
+
+The conversion bench at tt (DLL lock for 110 cycles, then 13 pixels for 22 cycles) had not
+finished after 60 minutes, and tdc_full (3 pixels through a 64-count window) had run 35 CPU
+minutes without finishing. The lock phase alone takes about 12 minutes. Every pixel holds about
+830 PSP transistors, 608 of them in its 16 track-and-latch sense latches, and the replica line
+switches all through the run, so the step stays near 16 ps and every step evaluates every device.
+Both benches now run as ``make conversion`` and ``make tdc_full`` outside sign-off, and their rows
+are pending. A sense latch with fewer devices, or fewer idle devices per pixel in the bench, is
+needed before they fit the run time.

@@ -26,14 +26,15 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - One decision. EN clocks the capture of a shared Gray count, STROBE sets DONE, and only
        one strobe reaches the latches in a window.
      - conversion (two starts 10 ps either side of a code boundary, STROBE pulses counted per
-       pixel); tt in this release, every corner in ``signoff run``
+       pixel), run as ``make conversion`` until it fits the sign-off run time (pending)
    * - R2
      - The periphery's clock insertion delay (170 to 570 ps over corners) sat in the in-pixel
        latency budget of 0.30 LSB.
      - blocking
      - The code is referred to edge 0 at the pixel's CLKW input. The insertion delay is an
        array offset and is given per corner.
-     - conversion prints ``insertion_ps`` at every corner with one ``T_LAT``
+     - clock_insertion prints the insertion delay at every corner; conversion uses one
+       ``T_LAT`` at every corner (pending)
    * - R3
      - REF came from a sharp launch copy and FB from a starved stage, so the two taps differed
        by 32 to 55 ps and the line locked about 4.7% short.
@@ -67,7 +68,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - The codes ran from 1 to 1024 and the clamp made the last code two LSB wide.
      - blocking
      - CODE = 16 c + 15 - m with c = N - 1, no clamp, a negative code is invalid.
-     - Icarus logic bench end cases; conversion and tdc_full codes
+     - Icarus logic bench end cases (``make logic``); conversion and tdc_full codes (pending)
    * - R9
      - A first-FB flag gated onto REF could make a false REF edge and hold the loop at the
        fastest rail.
@@ -79,13 +80,14 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - minor
      - Such a photon is strobed at edge 1 with c = 0 and m = 16, so its code is -1 and VALID is
        low.
-     - conversion start ``stale`` prints ``stale_valid``; Icarus logic bench
+     - Icarus logic bench; conversion start ``stale`` prints ``stale_valid`` (pending)
    * - R11
      - Whole-circuit benches needed 23 to 59 minutes, past the run limit.
      - margin
      - The DLL locks alone first, and the whole circuit starts from its biases with ``.ic``,
        one pixel per start side by side.
-     - CPU time of every bench in the README
+     - CPU time of every bench in the README. The whole-circuit benches still need more than an
+       hour at tt and run outside sign-off (pending ``whole_circuit_runtime``)
 
 2 Findings of the second review
 ===============================
@@ -109,15 +111,15 @@ written. The table gives the fix now in the design and what covers it.
      - blocking
      - The valid flag is DONE, which only STROBE sets, sampled when LOAD rises. A photon that
        passed all 16 stages before edge 1 still gives code -1, which is invalid.
-     - Icarus logic bench (EN without DONE, code -1); conversion start ``stale``
+     - Icarus logic bench (EN without DONE, code -1); conversion start ``stale`` (pending)
    * - S2
      - A photon in the last period is strobed by edge 64, and WIN falling just after it would
        load CODE before the latches and the ones count have settled.
      - blocking
      - window_ctrl raises LOAD two periods after the last edge and CLR one period later. SYNC is
        accepted only after CLR, and CLR is also held through reset.
-     - Icarus logic bench window timing; tdc_full start ``late`` (period 63); the STROBE to
-       CODE constraint comes with the logic flow (pending)
+     - Icarus logic bench window timing; tdc_full start ``late`` (period 63, pending); the
+       STROBE to CODE constraint comes with the logic flow (pending)
    * - S3
      - The coarse-fine boundary offset b was aimed at zero. Gate delays 30% short at ff_cold
        give b = -37 ps, so every code 16 c + 15 is 0.3 LSB wide too much and the DNL model
@@ -134,7 +136,8 @@ written. The table gives the fix now in the design and what covers it.
      - blocking
      - The grid must hold the drop from the replica to the farthest pixel to 1 mV on each rail.
        The whole-circuit benches run every pixel 1 mV below VDD and 1 mV above ground.
-     - conversion and tdc_full; the model's share is open with the model
+     - conversion and tdc_full apply it (both pending); the model's share is open with the
+       model
    * - S5
      - The array legs carry about 15 uA each into 50 pF, a time constant near 500 ns, so they
        need microseconds, not 200 cycles, to settle to 0.2%.

@@ -4,7 +4,7 @@
 
 import sys
 
-from cestdc import design, measure
+from cestdc import design
 from cestdc.benches import wholechip
 from cestdc.benches.wholechip import Photon, Window
 
@@ -26,19 +26,12 @@ def starts():
 
 def figures(window, t_edge0, results, biases, insertion):
     timed = [r for r, p in zip(results, window.photons) if p.expect_valid]
-    errors = measure.code_errors([r["code"] for r in timed], [r["t_photon"] for r in timed],
-                                 t_edge0, design.T_LAT, valid=[r["valid"] for r in timed])
-    invalid = sum(1 for r in timed if not r["valid"])
-    out = {"code_error_lsb": measure.worst(errors),
-           "invalid_codes": invalid,
-           "strobes_min": min(r["strobes"] for r in timed),
-           "strobes_max": max(r["strobes"] for r in results),
-           "stale_valid": int(any(r["valid"] for r, p in zip(results, window.photons) if not p.expect_valid)),
-           "insertion_ps": insertion * 1e12,
-           "vctrl_v": biases["vctrl"]}
-    for r, error in zip(timed, errors):
-        out[f"code_{r['label']}"] = r["code"]
-        out[f"error_{r['label']}"] = error
+    stale = [r for r, p in zip(results, window.photons) if not p.expect_valid]
+    out = wholechip.code_figures(timed, t_edge0)
+    out["strobes_max"] = max(r["strobes"] for r in results)
+    out["stale_valid"] = int(any(r["valid"] for r in stale))
+    out["insertion_ps"] = insertion * 1e12
+    out["vctrl_v"] = biases["vctrl"]
     return out
 
 

@@ -18,9 +18,6 @@ def starts():
 
 
 def figures(window, t_edge0, results, biases, insertion):
-    errors = measure.code_errors([r["code"] for r in results], [r["t_photon"] for r in results],
-                                 t_edge0, design.T_LAT, valid=[r["valid"] for r in results])
-    invalid = sum(1 for r in results if not r["valid"])
     # A photon late in the window is still recharging when the run ends, so its
     # charge is left out of the mean.
     recovered = [r for r in results if r["recovered"]]
@@ -28,17 +25,11 @@ def figures(window, t_edge0, results, biases, insertion):
         raise measure.MeasureError("no pixel recharged before the end of the run")
     q_mean = sum(r["q_conversion"] for r in recovered) / len(recovered)
     i_idle = sum(r["i_idle"] for r in results) / len(results)
-    out = {"code_error_lsb": measure.worst(errors),
-           "invalid_codes": invalid,
-           "strobes_min": min(r["strobes"] for r in results),
-           "strobes_max": max(r["strobes"] for r in results),
-           "pixel_analog_ua": measure.conversion_current(q_mean, i_idle, design.RATE) * 1e6,
-           "charge_per_conversion_fc": q_mean * 1e15,
-           "charged_pixels": len(recovered),
-           "idle_current_na": i_idle * 1e9}
-    for r, error in zip(results, errors):
-        out[f"code_{r['label']}"] = r["code"]
-        out[f"error_{r['label']}"] = error
+    out = wholechip.code_figures(results, t_edge0)
+    out["pixel_analog_ua"] = measure.conversion_current(q_mean, i_idle, design.RATE) * 1e6
+    out["charge_per_conversion_fc"] = q_mean * 1e15
+    out["charged_pixels"] = len(recovered)
+    out["idle_current_na"] = i_idle * 1e9
     return out
 
 

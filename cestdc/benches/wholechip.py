@@ -106,11 +106,7 @@ def lock_dll(corner):
     names = ["vctrl", "xdll.vbn_r", "xdll.vbp_r", "vref"]
     for name in names:
         lines.append(f".meas tran {_flat(name)}_end avg v({name}) from={average_from:.4e} to={t_stop:.4e}")
-    lines += [".end"]
-    deck = corner.workdir / "dll_phase.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = spice.run(deck, corner.workdir)
-    found = spice.measures(log, [f"{_flat(name)}_end" for name in names])
+    found = _measured_run(corner, "dll_phase", lines, [f"{_flat(name)}_end" for name in names])
     settled = {name: found[f"{_flat(name)}_end"] for name in names}
 
     # The array legs copy the replica legs once they have settled, which takes
@@ -130,11 +126,14 @@ def clock_insertion(corner):
               "XGATE clk cken clkw vdd 0 clock_gate",
               f"CCLKW clkw 0 {ARRAY_CLOCK_LOAD}",
               f".tran 20p {clock_edge(edge + 1):.4e}",
-              f".meas tran insertion trig v(clk) val={v / 2} rise={edge} targ v(clkw) val={v / 2} rise={edge}",
-              ".end"]
-    deck = corner.workdir / "insertion.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return spice.measures(spice.run(deck, corner.workdir), ["insertion"])["insertion"]
+              f".meas tran insertion trig v(clk) val={v / 2} rise={edge} targ v(clkw) val={v / 2} rise={edge}"]
+    return _measured_run(corner, "insertion", lines, ["insertion"])["insertion"]
+
+
+def _measured_run(corner, stem, lines, names):
+    deck = corner.workdir / f"{stem}.sp"
+    deck.write_text("\n".join(lines + [".end"]) + "\n")
+    return spice.measures(spice.run(deck, corner.workdir), names)
 
 
 def _flat(node):
@@ -271,6 +270,20 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
             "recovered": t_edge0_pixel + photon.offset + RECOVERY <= t_stop,
         })
     return t_edge0, results
+
+
+def code_figures(results, t_edge0):
+    """Worst code error, invalid codes, strobe counts and every code with its error."""
+    errors = measure.code_errors([r["code"] for r in results], [r["t_photon"] for r in results],
+                                 t_edge0, design.T_LAT, valid=[r["valid"] for r in results])
+    out = {"code_error_lsb": measure.worst(errors),
+           "invalid_codes": sum(1 for r in results if not r["valid"]),
+           "strobes_min": min(r["strobes"] for r in results),
+           "strobes_max": max(r["strobes"] for r in results)}
+    for r, error in zip(results, errors):
+        out[f"code_{r['label']}"] = r["code"]
+        out[f"error_{r['label']}"] = error
+    return out
 
 
 def report(figures):

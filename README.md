@@ -24,16 +24,35 @@ The periphery serves an array of 32 x 32 pixels.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) and names the run that made
+it. `signoff sim signoff/cestdc.toml BENCH --corner CORNER` repeats any of them. The rows of the
+specification that are not met or not measured yet are listed, with their reasons, in
+`signoff/pending`, which CI prints.
+
+| row or figure | specification | result | run |
+|---|---|---|---|
+| DLL lock time | at most 200 cycles | DLL_LOCK | dll_lock |
+| replica delay error | at most 1.5% | DLL_ERROR | dll_lock |
+| DLL current at tt | at most 250 uA | DLL_CURRENT | dll_lock, tt |
+| replica buffer phase margin | at least 60 deg | 72.8 to 79.5 deg over the five corners | buffer_ac |
+| stage mismatch sigma | at most 5% of an LSB | 2.78% (mean of 30 fixed-seed samples) | line_mismatch, tt |
+| stage delay at the tt lock bias | 125 ps | 124.9 ps, rise and fall within 0.1% | line_delay, tt |
+| photon to HIT, dead time, front-end charge | | 63 ps, 13.7 ns, 72 fC | front_end, tt |
+| clock insertion delay, CLK to CLKW | array offset, given per corner | 259 ps (tt) | clock_insertion |
+| code error, 8-count window, 12 starts | at most 1 LSB | not measured yet | conversion (outside sign-off) |
+| code error, full window | at most 1 LSB | not measured yet | tdc_full (outside sign-off) |
+| pixel analog current at 1 M conversions/s | at most 2 uA | not measured yet | tdc_full (outside sign-off) |
+| DNL, INL, jitter, model agreement | model rows | the model is not built yet | |
+| logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
 ## 3 Getting started
 
 The first command installs what a fresh machine lacks, builds the co-simulated logic and runs
-one conversion of twelve photons at the typical corner. The second runs the unit tests and the
-whole sign-off, as CI does.
+one conversion of twelve photons at the typical corner, which takes more than an hour of CPU.
+The second runs the Icarus logic testbench, the unit tests and the whole sign-off, as CI does.
 
 ```
-python3 -m pip install -r requirements.txt && make && signoff sim signoff/cestdc.toml conversion --corner tt
+python3 -m pip install -r requirements.txt && make conversion
 make test
 ```
 
@@ -61,13 +80,13 @@ pixel per photon side by side. The table lists the benches and the CPU time of o
 | bench | what runs | CPU at tt |
 |---|---|---|
 | dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | CPU_DLL |
-| buffer_ac | replica buffer, loop broken at its output, four control voltages | CPU_BUF |
+| buffer_ac | replica buffer, loop broken at its output, four control voltages | 10 s |
 | line_delay | lead-in and fine line at the fixture bias | 15 s |
 | line_mismatch | the same, one fixed-seed mismatch sample | 10 s a sample |
 | front_end | SPAD model, front end and lead-in | 3 s |
 | clock_insertion | clock gate on the 5 pF array clock load | 1 s |
-| conversion | DLL lock (110 cycles), then 13 pixels in one 8-count window | CPU_CONV |
-| tdc_full | DLL lock (110 cycles), then 3 pixels in one 64-count window and their recharge | CPU_FULL |
+| conversion (`make conversion`) | DLL lock (110 cycles), then 13 pixels in one 8-count window | over 60 min, not finished |
+| tdc_full (`make tdc_full`) | DLL lock (110 cycles), then 3 pixels in one 64-count window | over 45 min, not finished |
 
 The Python measurements have pytest tests in `tests/`, and the logic has a self-checking Icarus
 testbench, run with
