@@ -22,9 +22,15 @@ def _checked(time, values):
         raise MeasureError("time and values must be equal 1-D vectors of two points or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
         raise MeasureError("waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must increase")
-    return time, values
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError("time must not decrease")
+
+    # ngspice writes a breakpoint twice, at one time; the later sample is kept
+    keep = np.append(step > 0, True)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("waveform holds fewer than two distinct times")
+    return time[keep], values[keep]
 
 
 def crossings(time, values, level, edge="rise"):

@@ -180,3 +180,12 @@ switches all through the run, so the step stays near 16 ps and every step evalua
 Both benches now run as ``make conversion`` and ``make tdc_full`` outside sign-off, and their rows
 are pending. A sense latch with fewer devices, or fewer idle devices per pixel in the bench, is
 needed before they fit the run time.
+
+4.3 A repeated breakpoint voided two DLL runs
+---------------------------------------------
+
+In the first full sign-off run the dll_lock post script refused the ss_hot and ss_cold waveforms
+with "time must increase": ngspice writes a breakpoint twice, at the same time. The waveform
+check now refuses only a time that goes backwards and keeps the later of two equal samples. Run
+again on the same waveforms, the post script gives a replica error of 14.0% (ss_hot) and 22.4%
+(ss_cold), and the tt figures are unchanged.

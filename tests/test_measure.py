@@ -46,7 +46,9 @@ def test_crossings_refuse_bad_input():
     with pytest.raises(MeasureError):
         measure.crossings([0, 1e-9], [0, 1, 2], 0.5)
     with pytest.raises(MeasureError):
-        measure.crossings([0, 1e-9, 1e-9], [0, 1, 0], 0.5)
+        measure.crossings([0, 2e-9, 1e-9], [0, 1, 0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([1e-9, 1e-9], [0, 1], 0.5)
     with pytest.raises(MeasureError):
         measure.crossings([0, 1e-9], [0, float("nan")], 0.5)
     with pytest.raises(MeasureError):
@@ -119,3 +121,10 @@ def test_a_start_with_no_valid_code_is_a_full_scale_error():
     assert errors == [0, 1024]
     with pytest.raises(MeasureError):
         measure.code_errors([2, 40], starts, 0.0, 0.0, valid=[True])
+
+
+def test_a_repeated_breakpoint_keeps_its_later_sample():
+    time = [0.0, 1e-9, 1e-9, 2e-9]
+    values = [0.0, 0.2, 0.6, 1.0]
+    assert measure.crossings(time, values, 0.8, "rise")[0] == pytest.approx(1.5e-9)
+    assert measure.charge(time, [1e-3, 1e-3, 1e-3, 1e-3], 0, 2e-9) == pytest.approx(2e-12)

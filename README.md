@@ -31,9 +31,10 @@ specification that are not met or not measured yet are listed, with their reason
 
 | row or figure | specification | result | run |
 |---|---|---|---|
-| DLL lock time | at most 200 cycles | DLL_LOCK | dll_lock |
-| replica delay error | at most 1.5% | DLL_ERROR | dll_lock |
-| DLL current at tt | at most 250 uA | DLL_CURRENT | dll_lock, tt |
+| DLL lock time | at most 200 cycles | 97 (tt), 73 (ff_cold); no lock within 256 cycles at ff_hot, ss_hot, ss_cold | dll_lock |
+| replica delay error | at most 1.5% | 0.09% (tt), 1.18% (ff_cold), 1.87% (ff_hot), 14.0% (ss_hot), 22.4% (ss_cold) | dll_lock |
+| DLL current at tt | at most 250 uA | 244.8 uA | dll_lock, tt |
+| array bias ready time, 0.2% on 50 pF | stated, no window before it | 2.7 us (tt), extrapolated from the run | dll_lock, tt |
 | replica buffer phase margin | at least 60 deg | 72.8 to 79.5 deg over the five corners | buffer_ac |
 | stage mismatch sigma | at most 5% of an LSB | 2.78% (mean of 30 fixed-seed samples) | line_mismatch, tt |
 | stage delay at the tt lock bias | 125 ps | 124.9 ps, rise and fall within 0.1% | line_delay, tt |
@@ -79,7 +80,7 @@ pixel per photon side by side. The table lists the benches and the CPU time of o
 
 | bench | what runs | CPU at tt |
 |---|---|---|
-| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | CPU_DLL |
+| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | about 20 min |
 | buffer_ac | replica buffer, loop broken at its output, four control voltages | 10 s |
 | line_delay | lead-in and fine line at the fixture bias | 15 s |
 | line_mismatch | the same, one fixed-seed mismatch sample | 10 s a sample |
