@@ -28,6 +28,13 @@ GRID_DROP = 1e-3            # V, on each rail from the replica to the farthest p
 BREAKDOWN = 10              # V, SPAD model; the anode sits this far below ground
 
 
+# DLL with the rest of the array on its bias lines
+DLL_WITH_ARRAY = ["XDLL clk rst iref vctrl vbn vbp vref vdd 0 dll",
+                  f"CBN vbn 0 {ARRAY_BIAS_LOAD}",
+                  f"CBP vbp vdd {ARRAY_BIAS_LOAD}",
+                  f"CREF vref 0 {ARRAY_REF_LOAD}"]
+
+
 @dataclass
 class Corner:
     name: str
@@ -98,10 +105,7 @@ def lock_dll(corner):
     lines = _head(corner, "cestdc DLL lock phase")
     lines += _supplies(corner)
     lines += [f"VRST rst 0 pwl(0 {v} {t_release:.4e} {v} {t_release + 50e-12:.4e} 0)",
-              "XDLL clk rst iref vctrl vbn vbp vref vdd 0 dll",
-              f"CBN vbn 0 {ARRAY_BIAS_LOAD}",
-              f"CBP vbp vdd {ARRAY_BIAS_LOAD}",
-              f"CREF vref 0 {ARRAY_REF_LOAD}",
+              *DLL_WITH_ARRAY,
               f".tran 20p {t_stop:.4e}"]
     names = ["vctrl", "xdll.vbn_r", "xdll.vbp_r", "vref"]
     for name in names:
@@ -205,10 +209,7 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
               f"VQ vq 0 {VQ}",
               f"VANODE anode 0 {-BREAKDOWN}",
               f"VSSA vssa 0 {GRID_DROP}",
-              "XDLL clk rst iref vctrl vbn vbp vref vdd 0 dll",
-              f"CBN vbn 0 {ARRAY_BIAS_LOAD}",
-              f"CBP vbp vdd {ARRAY_BIAS_LOAD}",
-              f"CREF vref 0 {ARRAY_REF_LOAD}",
+              *DLL_WITH_ARRAY,
               f"RCKEN cken_drive cken {LOCAL_DRIVE}",
               "XGATE clk cken clkw vdd 0 clock_gate",
               f"CCLKW clkw 0 {ARRAY_CLOCK_LOAD}",
