@@ -46,7 +46,29 @@ specification that are not met or not measured yet are listed, with their reason
 | DNL, INL, jitter, model agreement | model rows | the model is not built yet | |
 | logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
-## 3 Getting started
+The DLL figures come from one full `signoff run`. Its post script first refused the ss_hot and
+ss_cold waveforms for a repeated time point, and the figures for those two corners were taken from
+the same waveforms after that check was mended (design notes, section 4.3).
+
+## 3 Ports
+
+The pixel and the periphery connect through the ports below. Every block also has its supply
+pair, and the pixel keeps its analog supply (VDDA) apart from the logic supply.
+
+| port | block | direction | function |
+|---|---|---|---|
+| SPAD | pixel | inout | SPAD cathode, recharged through the quench PMOS |
+| VQ | pixel | input | quench gate bias, sets the dead time |
+| CLKW | pixel | input | array clock, edges 0 to the last edge of the window only |
+| WIN, CLR | pixel | input | window open; clears DONE after each window and during reset |
+| VBN, VBP, VREF | pixel | input | starving biases and latch reference from the DLL |
+| GRAY[5:0], LOAD | pixel logic | input | shared Gray count; loads CODE two periods after the window |
+| CODE[9:0], VALID | pixel logic | output | result, held until the next window's LOAD |
+| CLK, SYNC, TEST, RST_N | periphery | input | 500 MHz clock, window start, 8-count window, logic reset |
+| RST, IREF | DLL | input | forces the fastest delay; 5 uA reference current |
+| VCTRL | DLL | output | loop control voltage, for observation |
+
+## 4 Getting started
 
 The first command installs what a fresh machine lacks, builds the co-simulated logic and runs
 one conversion of twelve photons at the typical corner, which takes more than an hour of CPU.
@@ -57,7 +79,7 @@ python3 -m pip install -r requirements.txt && make conversion
 make test
 ```
 
-## 4 Assumptions
+## 5 Assumptions
 
 The figures rest on the following assumptions.
 
@@ -70,7 +92,7 @@ The figures rest on the following assumptions.
 | supply drop, replica to farthest pixel | at most 1 mV on each rail |
 | reference current | 5 uA into IREF |
 
-## 5 Verification
+## 6 Verification
 
 Every bench is a plain ngspice deck or a Python command bench under `cestdc/benches`, run by
 `signoff` at the corners of `signoff/cestdc.limits.toml` (tt, ss_hot, ss_cold, ff_cold, ff_hot).
@@ -95,7 +117,7 @@ testbench, run with
 The planted fault `tests/faults/replica_buffer_cap.patch` shrinks the replica buffer's output
 capacitor and must fail the phase-margin row.
 
-## 6 Tools
+## 7 Tools
 
 The project needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog
 (co-simulated through ngspice's d_cosim), Python 3 with numpy, scipy, matplotlib and pytest, and
