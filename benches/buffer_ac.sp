@@ -9,16 +9,16 @@ VDD   vdd   0 {vdd}
 IREF  vdd   iref 5u
 RIREF vdd   iref 10meg
 VC    vc    0 0.6
-XBM   vc iref pbias vbnr vbpr vbn vbp vref vdd 0 bias_mirror
+XBM   vc iref pbias vbnr vbpr vbn vbp vdd 0 bias_mirror
 
-* pump idle: both currents steered into the dummy node
+* pump idle, both currents steered into the dummy node
 VUP   up    0 0
 VUPB  upb   0 {vdd}
 VDN   dn    0 0
 VDNB  dnb   0 {vdd}
 
 * One buffer at each control voltage of the lock range. The loop is cut at
-* the output: the inductor closes it for the operating point and opens it
+* the output. The inductor closes it for the operating point and opens it
 * for the AC test signal, which enters through the capacitor.
 VC1   vc1   0 0.40
 XCP1  up upb dn dnb vc1 out1 iref pbias vdd 0 charge_pump
@@ -52,7 +52,7 @@ VAC   ac    0 DC 0 AC 1
 set num_threads=1
 run
 
-* loop gain of each buffer; the input node carries the unit test signal
+* loop gain of each buffer, whose input node carries the unit test signal
 let gain1 = -v(out1)/v(in1)
 let gain2 = -v(out2)/v(in2)
 let gain3 = -v(out3)/v(in3)

@@ -25,18 +25,17 @@ XM10 mf   m2   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88
 XM11 m1   cki  mf   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XM12 m1   ckb  mf   VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 
-* slave, transparent while the clock is high; wide NOR for a short clear
-XM13 s1   cki  m2   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM14 s1   ckb  m2   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM15 qx   s1   VDD  VDD sg13_lv_pmos w=1.00u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-XM16 Q    R    qx   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
+* slave, transparent while the clock is high
+XM13 s1   cki  m2   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XM14 s1   ckb  m2   VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XM15 qx   s1   VDD  VDD sg13_lv_pmos w=0.45u l=0.13u as=0.131p ad=0.131p ps=1.48u pd=1.48u
+XM16 Q    R    qx   VDD sg13_lv_pmos w=0.45u l=0.13u as=0.131p ad=0.131p ps=1.48u pd=1.48u
 XM17 Q    s1   VSS  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM18 Q    R    VSS  VSS sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM18 Q    R    VSS  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XM19 sf   Q    VDD  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XM20 sf   Q    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XM21 s1   ckb  sf   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XM22 s1   cki  sf   VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-
 .ends pfd_flop
 
 * ------------------------------------------------------------------
@@ -45,7 +44,7 @@ XM22 s1   cki  sf   VDD sg13_lv_pmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88
 * OUT goes through two inverters and OUTB through a transmission gate and
 * one inverter, so the two gates of a pump switch pair move together. The
 * output stages are skewed so that the edge turning a switch on is the fast
-* one: the pair is then never off at once, and the pump's source node does
+* one. The pair is then never off at once, so the pump's source node does
 * not jump and spill charge onto VCTRL.
 .subckt pfd_drive_p IN OUT OUTB VDD VSS
 XM1  inb  IN   VDD  VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
@@ -103,34 +102,35 @@ XM10 sx   dnq  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18
 XM11 enb  en   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XM12 enb  dnq  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 
-* twins of the EN latch on the DN side: a NOR that never switches loads upq
-* as EN's NOR loads dnq, and the DN flop takes its one from a gate like EN's
+* EN latch twins. A NOR that never switches loads upq as the latch loads
+* dnq, and the DN flop takes its one from a gate like the one driving EN.
 XM13 ux   upq  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XM14 upx  VDD  ux   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM29 upx  VDD  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XM30 upx  upq  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XM31 one  VSS  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM32 one  VSS  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XM15 upx  VDD  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XM16 upx  upq  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XM17 one  VSS  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM18 one  VSS  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 
 * reset inversion
-XM15 rstb RST  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM16 rstb RST  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XM19 rstb RST  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM20 rstb RST  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 
-* clear when both flops are set; two stacks in opposite order keep the NAND symmetric
-XM17 nb   upq  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM18 nb   dnq  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM19 nb   upq  na   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM20 na   dnq  VSS  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM21 nb   dnq  nc   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM22 nc   upq  VSS  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* clear when both flops are set, with two stacks in opposite order so the
+* NAND loads upq and dnq alike
+XM21 nb   upq  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM22 nb   dnq  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM23 nb   upq  na   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM24 na   dnq  VSS  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM25 nb   dnq  nc   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM26 nc   upq  VSS  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * or while in reset
-XM23 clr  nb   VDD  VDD sg13_lv_pmos w=1.00u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-XM24 clr  rstb VDD  VDD sg13_lv_pmos w=1.00u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-XM25 clr  nb   cx   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XM26 cx   rstb VSS  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XM27 clrb clr  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM28 clrb clr  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
+XM27 clr  nb   VDD  VDD sg13_lv_pmos w=0.45u l=0.13u as=0.131p ad=0.131p ps=1.48u pd=1.48u
+XM28 clr  rstb VDD  VDD sg13_lv_pmos w=0.45u l=0.13u as=0.131p ad=0.131p ps=1.48u pd=1.48u
+XM29 clr  nb   cx   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM30 cx   rstb VSS  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM31 clrb clr  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM32 clrb clr  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 
 * switch drive
 XDUP upq  UP   UPB  VDD VSS pfd_drive_p
