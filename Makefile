@@ -49,14 +49,12 @@ signoff: all
 test: all unit signoff
 
 # ------------------------------------------------------------------
-# Whole-circuit runs at tt, too long for sign-off yet; results land in
+# One whole-circuit run at tt; results land in
 # build/signoff/cestdc.sim.BENCH/spec
 # ------------------------------------------------------------------
 
-WHOLE := benches/whole_circuit.toml
-
 conversion tdc_full: all
-	signoff sim $(WHOLE) $@ --corner tt
+	signoff sim signoff/cestdc.toml $@ --corner tt
 
 clean:
 	rm -rf $(BUILD) spec

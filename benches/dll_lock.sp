@@ -25,14 +25,13 @@ VRST  rst        0 PWL(0 {vdd} {release} {vdd} {release + 50p} 0)
 IREF  vdd        iref 5u
 RIREF vdd        iref 10meg
 
-XDLL  clk rst iref vctrl vbn vbp vref vdd 0 dll
+XDLL  clk rst iref vctrl vbn vbp vdd 0 dll
 
-* array loads: bias lines of 1024 pixels, latch reference line
+* array loads, bias lines of 1024 pixels
 CBN   vbn        0   50p
 CBP   vbp        vdd 50p
-CREF  vref       0   5p
 
-.save v(rst) v(xdll.x0) v(xdll.xline.x16) v(vbn) v(vbp) v(xdll.vbn_r) v(xdll.vbp_r) i(vdd) v(vctrl) v(vref)
+.save v(rst) v(xdll.x0) v(xdll.xline.x16) v(vbn) v(vbp) v(xdll.vbn_r) v(xdll.vbp_r) i(vdd) v(vctrl)
 .tran 20p 522n
 
 .control
@@ -46,6 +45,5 @@ quit
 .meas tran vctrl_end avg v(vctrl) from=482n to=522n
 .meas tran vbn_end   avg v(vbn)   from=482n to=522n
 .meas tran vbp_end   avg v(vbp)   from=482n to=522n
-.meas tran vref_end  avg v(vref)  from=482n to=522n
 
 .end

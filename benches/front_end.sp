@@ -21,14 +21,13 @@ VQ    vq    0 {vq}
 * lead-in biases near lock, for its input load only
 VBN   vbn   0 0.6
 VBP   vbp   0 {vdd-0.6}
-VREF  vref  0 {vdd/2}
 
 * ------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------
 XSPAD spad anode spad_model tphoton={tphoton} vbd={vbd}
 XFE   spad vq hit vfe 0 spad_frontend
-XLEAD hit x0 tap vref vbn vbp vdd 0 lead_in
+XLEAD hit x0 tap vbn vbp vdd 0 lead_in
 
 .tran 20p {tphoton+100n}
 .save v(spad) v(hit) i(VFE)

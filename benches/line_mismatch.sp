@@ -9,12 +9,11 @@
 .include $ROOT/levels/lead_in.sp
 
 * fixture current for 125 ps a stage at tt
-.param ibias = 69u
+.param ibias = 39u
 .param cbias = 45p
 
 * supplies
 VDD   vdd   0 {vdd}
-VREF  vref  0 {vdd/2}
 
 * bias fixture at the typical lock current
 XMDP  vbp  vbp  vdd  vdd sg13_lv_pmos w=1.20u l=0.15u as=0.348p ad=0.348p ps=2.98u pd=2.98u
@@ -31,9 +30,9 @@ XMD1N drvb drv  0   0   sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58
 XMD2P hit  drvb vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMD2N hit  drvb 0   0   sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-* lead-in and fine line, latches in precharge
-XLEAD  hit x0 tref vref vbn vbp vdd 0 lead_in
-XLINE  x0 tfb q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 0 vref vbn vbp vdd 0 fine_line
+* lead-in and fine line, latches open
+XLEAD  hit x0 tref vbn vbp vdd 0 lead_in
+XLINE  x0 tfb q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 0 vbn vbp vdd 0 fine_line
 
 * tap loads
 XMLtrefP trefl tref vdd vdd sg13_lv_pmos w=0.40u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------
-* bias_mirror.sp   control-voltage mirror and references of the DLL
+* bias_mirror.sp   control-voltage mirror of the DLL
 * ------------------------------------------------------------------
 
-.subckt bias_mirror VCTRL IREF PBIAS VBN_R VBP_R VBN VBP VREF VDD VSS
+.subckt bias_mirror VCTRL IREF PBIAS VBN_R VBP_R VBN VBP VDD VSS
 
 * ------------------------------------------------------------------
 * Reference current
@@ -21,33 +21,35 @@ XCB   PBIAS VDD   cap_cmim w=10u l=10u
 * ------------------------------------------------------------------
 * Control voltage to current
 * ------------------------------------------------------------------
-XMV   pg    VCTRL vs    VSS sg13_lv_nmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XRV   vs    VSS   VSS   rhigh w=0.5u l=34u
+* A long, narrow device with light degeneration, so the current rises faster
+* than VCTRL and the fast end of the range reaches well past the lock point.
+* VCTRL locks near 0.55 V at typical and 0.40 V at ff_hot, the buffer's floor.
+XMV   pg    VCTRL vs    VSS sg13_lv_nmos w=0.80u l=2.50u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+XRV   vs    VSS   VSS   rhigh w=0.5u l=12u
 
-* floor current, half an NMOS unit, bounds the longest delay
-XMF   pg    IREF  VSS   VSS sg13_lv_nmos w=0.50u l=4.00u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* floor current, a sixth of an NMOS unit, keeps the line running at VCTRL = 0
+XMF   pg    IREF  VSS   VSS sg13_lv_nmos w=0.15u l=4.00u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
-* current reference of the legs, a quarter of each leg
+* current reference of the legs, a third of each leg
 XMG1  pg    pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMG3  ng    pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMG4  ng    ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
+XMG2  ng    pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
+XMG3  ng    ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
 
 * ------------------------------------------------------------------
 * Replica legs, inside the loop
 * ------------------------------------------------------------------
-* Each diode has the line's starving length and a quarter of its width, so a line
-* stage carries four times the leg current. The copies run at a low saturation
-* voltage so the legs can reach the rails.
+* Each diode has the line's starving length and a quarter of its width, so a
+* line stage carries four times the leg current, twelve times the reference.
+* The copies are wide for a low saturation voltage, so the legs come close to
+* the rails at full VCTRL.
 XMRC1 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
 XMRC2 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
 XMRC3 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMRC4 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMRN  VBN_R VBN_R VSS   VSS sg13_lv_nmos w=0.20u l=0.18u as=0.058p ad=0.058p ps=0.98u pd=0.98u
+XMRN  VBN_R VBN_R VSS   VSS sg13_lv_nmos w=0.25u l=0.18u as=0.0725p ad=0.0725p ps=1.08u pd=1.08u
 XMRD1 VBP_R ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
 XMRD2 VBP_R ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
 XMRD3 VBP_R ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMRD4 VBP_R ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMRP  VBP_R VBP_R VDD   VDD sg13_lv_pmos w=0.30u l=0.15u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMRP  VBP_R VBP_R VDD   VDD sg13_lv_pmos w=0.315u l=0.15u as=0.0914p ad=0.0914p ps=1.21u pd=1.21u
 
 * ------------------------------------------------------------------
 * Array legs, outside the loop, drawn as the replica legs
@@ -55,21 +57,10 @@ XMRP  VBP_R VBP_R VDD   VDD sg13_lv_pmos w=0.30u l=0.15u as=0.087p ad=0.087p ps=
 XMAC1 VBN   pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
 XMAC2 VBN   pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
 XMAC3 VBN   pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMAC4 VBN   pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMAN  VBN   VBN   VSS   VSS sg13_lv_nmos w=0.20u l=0.18u as=0.058p ad=0.058p ps=0.98u pd=0.98u
+XMAN  VBN   VBN   VSS   VSS sg13_lv_nmos w=0.25u l=0.18u as=0.0725p ad=0.0725p ps=1.08u pd=1.08u
 XMAD1 VBP   ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
 XMAD2 VBP   ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
 XMAD3 VBP   ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMAD4 VBP   ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMAP  VBP   VBP   VDD   VDD sg13_lv_pmos w=0.30u l=0.15u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-
-* ------------------------------------------------------------------
-* Latch reference
-* ------------------------------------------------------------------
-* rhigh divider, 1.6 uA at typical; split decoupling holds VREF at mid-supply
-XRH   VDD   VREF  VSS   rhigh w=0.5u l=140u
-XRL   VREF  VSS   VSS   rhigh w=0.5u l=140u
-XCH   VREF  VDD   cap_cmim w=26u l=26u
-XCL   VREF  VSS   cap_cmim w=26u l=26u
+XMAP  VBP   VBP   VDD   VDD sg13_lv_pmos w=0.315u l=0.15u as=0.0914p ad=0.0914p ps=1.21u pd=1.21u
 
 .ends bias_mirror

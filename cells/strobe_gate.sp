@@ -2,18 +2,18 @@
 * strobe_gate.sp   one-strobe gate of the pixel
 * ------------------------------------------------------------------
 
-.subckt strobe_gate HIT WIN CLKW CLR EN STROBE DONE VDD VSS
+.subckt strobe_gate HIT WIN CLKW CLR EN STROBE VDD VSS
 
 * ------------------------------------------------------------------
-* Arm: HIT . WIN . !DONE
+* Arm: HIT . WIN . !STROBE
 * ------------------------------------------------------------------
-XMa1 armb  HIT  VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMa2 armb  WIN   VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMa3 armb  doneb VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMa1 armb  HIT     VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMa2 armb  WIN     VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMa3 armb  strobeb VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * HIT at the top of the stack sets the decision instant, so it gets the widest device
-XMa4 armb  HIT  arm1  VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XMa5 arm1  WIN   arm2  VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XMa6 arm2  doneb VSS   VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMa4 armb  HIT     arm1  VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMa5 arm1  WIN     arm2  VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMa6 arm2  strobeb VSS   VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 
 * ------------------------------------------------------------------
 * Decision latch, transparent while CLKW is low
@@ -37,30 +37,27 @@ XMk3 latch CLKW  hold  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0
 XMk4 latch clkwb hold  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 
 * ------------------------------------------------------------------
-* Strobe: EN . CLKW, driver for sixteen sense latches
+* Strobe: set by EN . CLKW, held until CLR
 * ------------------------------------------------------------------
-XMs1 strobeb EN   VDD  VDD sg13_lv_pmos w=1.00u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-XMs2 strobeb CLKW VDD  VDD sg13_lv_pmos w=1.00u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-* CLKW at the bottom of the stack: the strobe edge does not wait for the middle node
-XMs3 strobeb EN   s1   VSS sg13_lv_nmos w=2.40u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
-XMs4 s1      CLKW VSS  VSS sg13_lv_nmos w=2.40u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
+* STROBE rises at the strobed CLKW edge and stays high until CLR, so the
+* sense latches stay closed after the edge and STROBE is also the pixel's
+* DONE flag. strobeb = !(EN . CLKW + STROBE . !CLR)
+XMr1 clrb    CLR     VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMr2 clrb    CLR     VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 
-* about 40 fF of latch clock gates and wire; CLKW to STROBE sits inside the
+XMs1 sp      EN      VDD  VDD sg13_lv_pmos w=1.00u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
+XMs2 sp      CLKW    VDD  VDD sg13_lv_pmos w=1.00u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
+XMs3 strobeb STROBE  sp   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMs4 strobeb clrb    sp   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+* CLKW is the late input, next to the output
+XMs5 strobeb CLKW    s1   VSS sg13_lv_nmos w=2.40u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
+XMs6 s1      EN      VSS  VSS sg13_lv_nmos w=2.40u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
+XMs7 strobeb STROBE  s2   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
+XMs8 s2      clrb    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
+
+* about 30 fF of latch clock gates and wire; CLKW to STROBE sits inside the
 * coarse-fine boundary budget, so this stage is sized for delay, not power
 XMd1 STROBE strobeb VDD VDD sg13_lv_pmos w=4.00u l=0.13u as=1.160p ad=1.160p ps=8.58u pd=8.58u
 XMd2 STROBE strobeb VSS VSS sg13_lv_nmos w=2.00u l=0.13u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-
-* ------------------------------------------------------------------
-* DONE flag: set by STROBE, cleared by CLR
-* ------------------------------------------------------------------
-XMn1 doneb_p STROBE VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMn2 doneb   DONE   doneb_p VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMn3 doneb   STROBE VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMn4 doneb   DONE   VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
-
-XMn5 done_p  CLR    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMn6 DONE    doneb  done_p VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMn7 DONE    CLR    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMn8 DONE    doneb  VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 
 .ends strobe_gate

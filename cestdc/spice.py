@@ -26,8 +26,12 @@ def expand(text):
     return text.replace("$ROOT", str(ROOT))
 
 
-def run(deck_path, workdir, timeout_s=3600):
-    """Run ngspice in batch mode and return its log; raise on any failure."""
+def run(deck_path, workdir, timeout_s=3600, tolerated=None):
+    """Run ngspice in batch mode and return its log; raise on any failure.
+
+    A failure line that matches the regular expression `tolerated` is left to
+    the caller, which must then check that every figure it needs is present.
+    """
     deck_path = Path(deck_path)
     log_path = Path(workdir) / (deck_path.stem + ".log")
     env = dict(os.environ)
@@ -41,23 +45,24 @@ def run(deck_path, workdir, timeout_s=3600):
     text = log_path.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"{deck_path.name}: ngspice exit {done.returncode}, see {log_path}")
-    bad = [line for line in text.splitlines() if FAILED.search(line)]
+    bad = [line for line in text.splitlines()
+           if FAILED.search(line) and not (tolerated and re.search(tolerated, line))]
     if bad:
         raise SimulationError(f"{deck_path.name}: {bad[0].strip()} (see {log_path})")
     return text
 
 
-def measures(log_text, names):
-    """Pick the named .meas results out of an ngspice log; every name must be there."""
+def measures(log_text, names, optional=()):
+    """Pick the named .meas results out of an ngspice log; every name not optional must be there."""
     found = {}
     for line in log_text.splitlines():
         match = MEASURE.match(line)
         if match:
             found[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name.lower() not in found]
+    missing = [name for name in names if name.lower() not in found and name not in optional]
     if missing:
         raise SimulationError("measures missing from the log: " + ", ".join(missing))
-    return {name: found[name.lower()] for name in names}
+    return {name: found[name.lower()] for name in names if name.lower() in found}
 
 
 def read_wrdata(path, columns):

@@ -93,6 +93,96 @@ gating NANDs stayed enabled for two more gate delays, so a resolved 0 could be r
 is now a third input of each gating NAND and closes it as soon as it falls.
 
 
+2.6 The track-and-latch made the whole circuit too slow to simulate
+--------------------------------------------------------------------
+
+The 38-transistor track-and-latch held 73% of a pixel's 830 transistors, so the conversion bench
+never finished inside the sign-off run time, and its switches read rising and falling nodes 38 to
+47 ps apart at the ss corners (2.3). It was replaced by a gate-input latch of 12 transistors: a
+clocked inverter samples the line node and a regenerative pair closes on it at the STROBE edge.
+The line node sees only two gates, and the trip point is an inverter's, so it follows the starved
+stage over the corners. A line cell now holds 18 transistors and a pixel 355.
+
+2.7 The first gate-input latch read falling nodes 37 to 76 ps late
+------------------------------------------------------------------
+
+With equal 2:1 input devices and minimum clock devices, the latch_decision bench put the falling
+node's decision 49 ps after the rising node's at tt and 76 ps after it at ss_cold. STROBE turns
+the PMOS half of the input off at once, while the NMOS half waits for the inverted strobe, so a
+rising node was read for longer. The input PMOS was widened to 0.45 um with a 0.8 um clock
+device, the Q inverter was given a low trip point (0.15 um against 0.38 um), and the NMOS of the
+strobe inverter was lengthened to 0.30 um. The bench now gives -5.9 ps (tt), 6.2 ps (ss_hot),
+-1.8 ps (ss_cold), -3.6 ps (ff_cold) and 4.0 ps (ff_hot), and the latch presents 1.0 to 1.18 fF
+to the line node. The candidates tried are listed below (rising minus falling decision, ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 10 10 10 10
+
+   * - Latch sizes
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - input 0.30 / 0.15 um, minimum clock devices (first cut)
+     - -48.8
+     - -72.6
+     - -75.6
+     - -38.9
+     - -37.3
+   * - input PMOS 0.45 um, clock PMOS 0.8 um, Q inverter 0.15 / 0.45 um, slow STB
+     - -3.5
+     - 10.8
+     - 1.9
+     - -1.5
+     - 6.1
+   * - as above, Q inverter NMOS 0.30 um
+     - -8.1
+     - 0.6
+     - -5.6
+     - -5.7
+     - 1.9
+   * - as above, Q inverter NMOS 0.38 um (drawn)
+     - -5.9
+     - 6.2
+     - -1.8
+     - -3.6
+     - 4.0
+   * - input PMOS 0.30 um, clock PMOS 1.2 um, Q inverter NMOS 0.6 um
+     - -1.0
+     - 23.1
+     - 11.3
+     - -3.8
+     - 6.0
+
+2.8 Closed replica latches would have sped up the replica
+---------------------------------------------------------
+
+Holding the replica's latches closed would save the charge of their inner nodes, but a line
+whose latches were all closed ran 1.8% faster than one with open latches (line_delay deck at
+tt, fixture bias), because the input devices' Miller charge goes with the open clock devices.
+The replica therefore keeps its latches open, as a waiting pixel does, and pays for it in
+current.
+
+2.9 The lean cell switched 131 fC an edge
+-----------------------------------------
+
+With the stage's own inverter pair at 1.0 um / 0.6 um and the first latch, the line drew
+131 fC a photon edge at tt, against 76 fC with no latch at all, which would put the replica
+line near 130 uA. The inverter pair was cut to 0.60 um / 0.36 um, where it still passes the
+starving current with little drop, and the latch's clock devices to minimum, which gave 98 fC.
+The decision fix of 2.7 brought it back to 119 fC.
+
+2.10 A STROBE pulse would reopen the latches
+-------------------------------------------
+
+A latch that is open while STROBE is low follows the line again when a one-period STROBE pulse
+ends, and the line has by then run to its end. STROBE is now set by EN and CLKW and held by the
+strobe gate until CLR, so the latches stay closed until the code is loaded, and STROBE is the
+DONE flag as well.
+
+
 3 Front end, clock gate and logic
 =================================
 

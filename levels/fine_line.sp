@@ -2,26 +2,26 @@
 * fine_line.sp   sixteen line cells and the end dummy
 * ------------------------------------------------------------------
 
-.subckt fine_line IN TAP Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 STROBE VREF VBN VBP VDD VSS
+.subckt fine_line IN TAP Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 STROBE VBN VBP VDD VSS
 
 * stages
-XCELL1  IN  X1  T1  Q1  STROBE VREF VBN VBP VDD VSS line_cell
-XCELL2  X1  X2  T2  Q2  STROBE VREF VBN VBP VDD VSS line_cell
-XCELL3  X2  X3  T3  Q3  STROBE VREF VBN VBP VDD VSS line_cell
-XCELL4  X3  X4  T4  Q4  STROBE VREF VBN VBP VDD VSS line_cell
-XCELL5  X4  X5  T5  Q5  STROBE VREF VBN VBP VDD VSS line_cell
-XCELL6  X5  X6  T6  Q6  STROBE VREF VBN VBP VDD VSS line_cell
-XCELL7  X6  X7  T7  Q7  STROBE VREF VBN VBP VDD VSS line_cell
-XCELL8  X7  X8  T8  Q8  STROBE VREF VBN VBP VDD VSS line_cell
-XCELL9  X8  X9  T9  Q9  STROBE VREF VBN VBP VDD VSS line_cell
-XCELL10 X9  X10 T10 Q10 STROBE VREF VBN VBP VDD VSS line_cell
-XCELL11 X10 X11 T11 Q11 STROBE VREF VBN VBP VDD VSS line_cell
-XCELL12 X11 X12 T12 Q12 STROBE VREF VBN VBP VDD VSS line_cell
-XCELL13 X12 X13 T13 Q13 STROBE VREF VBN VBP VDD VSS line_cell
-XCELL14 X13 X14 T14 Q14 STROBE VREF VBN VBP VDD VSS line_cell
-XCELL15 X14 X15 T15 Q15 STROBE VREF VBN VBP VDD VSS line_cell
-XCELL16 X15 X16 TAP Q16 STROBE VREF VBN VBP VDD VSS line_cell
+XCELL1  IN  X1  T1  Q1  STROBE VBN VBP VDD VSS line_cell
+XCELL2  X1  X2  T2  Q2  STROBE VBN VBP VDD VSS line_cell
+XCELL3  X2  X3  T3  Q3  STROBE VBN VBP VDD VSS line_cell
+XCELL4  X3  X4  T4  Q4  STROBE VBN VBP VDD VSS line_cell
+XCELL5  X4  X5  T5  Q5  STROBE VBN VBP VDD VSS line_cell
+XCELL6  X5  X6  T6  Q6  STROBE VBN VBP VDD VSS line_cell
+XCELL7  X6  X7  T7  Q7  STROBE VBN VBP VDD VSS line_cell
+XCELL8  X7  X8  T8  Q8  STROBE VBN VBP VDD VSS line_cell
+XCELL9  X8  X9  T9  Q9  STROBE VBN VBP VDD VSS line_cell
+XCELL10 X9  X10 T10 Q10 STROBE VBN VBP VDD VSS line_cell
+XCELL11 X10 X11 T11 Q11 STROBE VBN VBP VDD VSS line_cell
+XCELL12 X11 X12 T12 Q12 STROBE VBN VBP VDD VSS line_cell
+XCELL13 X12 X13 T13 Q13 STROBE VBN VBP VDD VSS line_cell
+XCELL14 X13 X14 T14 Q14 STROBE VBN VBP VDD VSS line_cell
+XCELL15 X14 X15 T15 Q15 STROBE VBN VBP VDD VSS line_cell
+XCELL16 X15 X16 TAP Q16 STROBE VBN VBP VDD VSS line_cell
 
-* end dummy, latch held in precharge
-XDUMMY  X16 XD  TD  QD  VSS    VREF VBN VBP VDD VSS line_cell
+* end dummy, latch held open
+XDUMMY  X16 XD  TD  QD  VSS    VBN VBP VDD VSS line_cell
 .ends fine_line

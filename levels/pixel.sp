@@ -2,19 +2,20 @@
 * pixel.sp   analog part of one TDC pixel
 * ------------------------------------------------------------------
 
-.subckt pixel SPAD VQ CLKW WIN CLR VBN VBP VREF EN DONE
+.subckt pixel SPAD VQ CLKW WIN CLR VBN VBP EN DONE
 + Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 VDDA VSS
 
 * ------------------------------------------------------------------
 * Front end and line
 * ------------------------------------------------------------------
 XFRONT  SPAD VQ HIT VDDA VSS spad_frontend
-XLEAD   HIT X0 TAP0 VREF VBN VBP VDDA VSS lead_in
+XLEAD   HIT X0 TAP0 VBN VBP VDDA VSS lead_in
 XLINE   X0 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
-+       STROBE VREF VBN VBP VDDA VSS fine_line
++       DONE VBN VBP VDDA VSS fine_line
 * The decision takes HIT itself, one lead-in delay ahead of the line zero, so
-* the boundary offset is the gate delays less one locked stage delay
-XGATE   HIT WIN CLKW CLR EN STROBE DONE VDDA VSS strobe_gate
+* the boundary offset is the gate delays less one locked stage delay. The held
+* STROBE is the DONE flag.
+XGATE   HIT WIN CLKW CLR EN DONE VDDA VSS strobe_gate
 
 * ------------------------------------------------------------------
 * Loads (estimates until the pixel is drawn)

@@ -2,11 +2,14 @@
 # test_bench_figures.py   figures of the whole-circuit benches
 # ------------------------------------------------------------------
 
+import math
+
 import pytest
 
-from cestdc import design
+from cestdc import design, spice
 from cestdc.benches import tdc_full, wholechip
 from cestdc.measure import MeasureError
+from cestdc.spice import SimulationError
 
 EDGE0 = 50e-9
 
@@ -53,3 +56,60 @@ def test_pixel_current_from_recharged_pixels_only():
 def test_no_recharged_pixel_fails():
     with pytest.raises(MeasureError):
         tdc_full.figures(None, EDGE0, [result("a", 5.5, 5, recovered=False)], {}, 0)
+
+
+# ------------------------------------------------------------------
+# Lock point of the replica line
+# ------------------------------------------------------------------
+
+def point(vctrl, delay_ns, vbn):
+    return {"vctrl": vctrl, "delay": delay_ns * 1e-9, "xdll.vbn_r": vbn, "xdll.vbp_r": 1 - vbn,
+            "vbn": vbn, "vbp": 1 - vbn}
+
+
+def test_lock_point_interpolates_between_the_bracketing_points():
+    points = [point(0.4, 3.0, 0.50), point(0.6, 2.5, 0.60), point(0.8, 1.5, 0.70), point(1.0, 1.2, 0.80)]
+    found, (low, high) = wholechip.lock_point(points)
+    assert found["vctrl"] == pytest.approx(0.7)
+    assert found["xdll.vbn_r"] == pytest.approx(0.65)
+    assert (low["vctrl"], high["vctrl"]) == (0.6, 0.8)
+
+
+def test_lock_point_does_not_depend_on_the_order_of_the_points():
+    points = [point(1.0, 1.2, 0.80), point(0.4, 3.0, 0.50), point(0.8, 1.5, 0.70), point(0.6, 2.5, 0.60)]
+    found, _ = wholechip.lock_point(points)
+    assert found["vctrl"] == pytest.approx(0.7)
+
+
+def test_a_point_slower_than_the_run_is_skipped():
+    points = [point(0.3, math.inf, 0.4), point(0.5, 2.4, 0.6), point(0.7, 1.6, 0.7)]
+    found, _ = wholechip.lock_point(points)
+    assert found["vctrl"] == pytest.approx(0.6)
+
+
+def test_no_lock_point_when_every_delay_is_short():
+    with pytest.raises(MeasureError):
+        wholechip.lock_point([point(0.4, 1.9, 0.5), point(0.8, 1.5, 0.7)])
+    with pytest.raises(MeasureError):
+        wholechip.lock_point([point(0.4, 1.9, 0.5)])
+
+
+# ------------------------------------------------------------------
+# Measures read from a log
+# ------------------------------------------------------------------
+
+LOG = """delay0              =  2.131437e-09 targ=  7.288005e-09 trig=  5.156568e-09
+vbn0                =  6.933111e-01 from=  6.000000e-09 to=  1.000000e-08
+"""
+
+
+def test_optional_measures_may_be_missing():
+    found = spice.measures(LOG, ["delay0", "delay1", "vbn0"], optional=["delay1"])
+    assert found == {"delay0": pytest.approx(2.131437e-9), "vbn0": pytest.approx(0.6933111)}
+
+
+def test_a_missing_measure_that_is_not_optional_fails():
+    with pytest.raises(SimulationError):
+        spice.measures(LOG, ["delay0", "vbn1"], optional=["delay1"])
+    with pytest.raises(SimulationError):
+        spice.measures("delay0 = garbled\n", ["delay0"])

@@ -2,8 +2,8 @@
 # wholechip.py   DLL lock, then the whole circuit in one window
 # ------------------------------------------------------------------
 
+import math
 import os
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,12 +14,13 @@ from cestdc.spice import ROOT, SimulationError
 LEVELS = ["line_cell", "fine_line", "lead_in", "pixel", "dll"]
 CLOCK_DELAY = 1e-9          # first CLK rising edge
 RESET_CYCLES = 5            # DLL reset after power-up
-LOCK_CYCLES = 110           # DLL alone, from reset
+SEARCH_CONTROLS = (0.30, 0.38, 0.46, 0.55, 0.65, 0.80, 1.00)   # share of VDD, first VCTRL sweep
+REFINE_POINTS = 4           # second sweep inside the bracket
+SEARCH_RUN = 14e-9          # s, transient at each held VCTRL
 SETTLE_CYCLES = 6           # whole circuit from the locked state
 ARRAY_BIAS_LOAD = "50p"     # rest of the array on each bias line
 ARRAY_CLOCK_LOAD = "5p"     # rest of the array on CLKW
 ARRAY_LINE_LOAD = "1p"      # WIN and CLR wires across the array
-ARRAY_REF_LOAD = "5p"       # latch reference line
 LINE_DRIVE = 200             # ohm, WIN and CLR drivers
 LOCAL_DRIVE = 1e3           # ohm, CKEN into the clock gate
 VQ = 0.2                    # V, quench gate bias
@@ -29,10 +30,9 @@ BREAKDOWN = 10              # V, SPAD model; the anode sits this far below groun
 
 
 # DLL with the rest of the array on its bias lines
-DLL_WITH_ARRAY = ["XDLL clk rst iref vctrl vbn vbp vref vdd 0 dll",
+DLL_WITH_ARRAY = ["XDLL clk rst iref vctrl vbn vbp vdd 0 dll",
                   f"CBN vbn 0 {ARRAY_BIAS_LOAD}",
-                  f"CBP vbp vdd {ARRAY_BIAS_LOAD}",
-                  f"CREF vref 0 {ARRAY_REF_LOAD}"]
+                  f"CBP vbp vdd {ARRAY_BIAS_LOAD}"]
 
 
 @dataclass
@@ -93,31 +93,77 @@ def _supplies(corner):
 
 
 # ------------------------------------------------------------------
-# DLL alone, from reset
+# Lock point, replica line at a held VCTRL
 # ------------------------------------------------------------------
 
-def lock_dll(corner):
-    """Lock the DLL alone and return its settled nodes."""
-    v = corner.vdd
-    t_release = clock_edge(RESET_CYCLES) - 0.5e-9
-    t_stop = clock_edge(LOCK_CYCLES)
-    average_from = clock_edge(LOCK_CYCLES - 20)
-    lines = _head(corner, "cestdc DLL lock phase")
-    lines += _supplies(corner)
-    lines += [f"VRST rst 0 pwl(0 {v} {t_release:.4e} {v} {t_release + 50e-12:.4e} 0)",
-              *DLL_WITH_ARRAY,
-              f".tran 20p {t_stop:.4e}"]
-    names = ["vctrl", "xdll.vbn_r", "xdll.vbp_r", "vref"]
-    for name in names:
-        lines.append(f".meas tran {_flat(name)}_end avg v({name}) from={average_from:.4e} to={t_stop:.4e}")
-    found = _measured_run(corner, "dll_phase", lines, [f"{_flat(name)}_end" for name in names])
-    settled = {name: found[f"{_flat(name)}_end"] for name in names}
+BIAS_NODES = ["xdll.vbn_r", "xdll.vbp_r", "vbn", "vbp"]
 
-    # The array legs copy the replica legs once they have settled, which takes
-    # microseconds on 50 pF, so the whole circuit starts them at the replica values.
-    settled["vbn"] = settled["xdll.vbn_r"]
-    settled["vbp"] = settled["xdll.vbp_r"]
-    return settled
+
+def _sweep(corner, stem, controls):
+    """Sixteen-stage delay and settled biases at each held VCTRL, one ngspice run."""
+    v = corner.vdd
+    half = v / 2
+    measure_from = SEARCH_RUN - 2 * design.PERIOD
+    control = []
+    for index, vc in enumerate(controls):
+        control += [f"alter vhold = {vc:.5f}",
+                    f"tran 20p {SEARCH_RUN:.4e}",
+                    f"meas tran delay{index} trig v(xdll.x0) val={half:.4f} fall=2 "
+                    f"targ v(xdll.xline.x16) val={half:.4f} fall=2"]
+        for node in BIAS_NODES:
+            control.append(f"meas tran {_flat(node)}{index} avg v({node}) "
+                           f"from={measure_from:.4e} to={SEARCH_RUN:.4e}")
+    lines = _head(corner, "cestdc lock point search", control)
+    lines += _supplies(corner)
+    # The loop is opened at VCTRL: the held source takes the pump current and
+    # the array legs settle unloaded.
+    lines += ["VRST rst 0 0",
+              "XDLL clk rst iref vctrl vbn vbp vdd 0 dll",
+              f"VHOLD vctrl 0 {controls[0]:.5f}"]
+    names = []
+    for index in range(len(controls)):
+        names += [f"delay{index}"] + [f"{_flat(node)}{index}" for node in BIAS_NODES]
+
+    # A stage-16 edge that does not arrive within the run fails its measure.
+    # That point is slower than the run, and no other figure may be missing.
+    delays = [f"delay{index}" for index in range(len(controls))]
+    deck = corner.workdir / f"{stem}.sp"
+    deck.write_text("\n".join(lines + [".end"]) + "\n")
+    log = spice.run(deck, corner.workdir, tolerated=r"measure\s+delay\d+\s|meas tran delay\d+ .* failed!")
+    found = spice.measures(log, names, optional=delays)
+    return [{"vctrl": vc, "delay": found.get(f"delay{index}", math.inf),
+             **{node: found[f"{_flat(node)}{index}"] for node in BIAS_NODES}}
+            for index, vc in enumerate(controls)]
+
+
+def lock_point(points, period=design.PERIOD):
+    """VCTRL and biases at which sixteen stages span one period, interpolated between the two points around it.
+
+    The delay falls as VCTRL rises. Points are sorted by VCTRL first, and a
+    period outside the swept delays is an error.
+    """
+    points = sorted(points, key=lambda point: point["vctrl"])
+    if len(points) < 2:
+        raise measure.MeasureError("a lock point needs two sweep points or more")
+    for low, high in zip(points, points[1:]):
+        if math.isinf(low["delay"]) or math.isinf(high["delay"]):
+            continue
+        if (low["delay"] - period) * (high["delay"] - period) <= 0 and low["delay"] != high["delay"]:
+            share = (low["delay"] - period) / (low["delay"] - high["delay"])
+            return {name: low[name] + share * (high[name] - low[name]) for name in low}, (low, high)
+    delays = ", ".join(f"{point['delay'] * 1e9:.3f}" for point in points)
+    raise measure.MeasureError(f"no held VCTRL gives one period of delay (delays {delays} ns)")
+
+
+def find_lock(corner):
+    """Coarse and fine VCTRL sweeps on the replica line; the DLL's own lock is judged by dll_lock."""
+    v = corner.vdd
+    _, (low, high) = lock_point(_sweep(corner, "search_coarse", [share * v for share in SEARCH_CONTROLS]))
+    step = (high["vctrl"] - low["vctrl"]) / (REFINE_POINTS + 1)
+    inner = [low["vctrl"] + step * k for k in range(1, REFINE_POINTS + 1)]
+    point, _ = lock_point([low, high] + _sweep(corner, "search_fine", inner))
+    biases = {"vctrl": point["vctrl"], **{node: point[node] for node in BIAS_NODES}}
+    return biases
 
 
 def clock_insertion(corner):
@@ -192,9 +238,9 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     t_stop = t_load + 1.5e-9
     t_idle = (clock_edge(3), clock_edge(sync_cycle - 1))
 
-    vectors = ["v(clkw)"]
+    vectors = ["v(clkw)", "v(vctrl)"]
     for j in range(count):
-        vectors += [f"v(xpix{j}.strobe)", f"i(vdda{j})", f"v(valid{j})"]
+        vectors += [f"v(done{j})", f"i(vdda{j})", f"v(valid{j})"]
         vectors += [f"v(code{j}_{k})" for k in range(9, -1, -1)]
     control, where = _wrdata(vectors, "wave")
 
@@ -227,7 +273,7 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
         q = " ".join(f"q{j}_{k}" for k in range(1, 17))
         lines += [f"VDDA{j} vdda{j} 0 {v - GRID_DROP}",
                   f"XSPAD{j} spad{j} anode spad_model tphoton={t_trigger:.5e} vbd={BREAKDOWN}",
-                  f"XPIX{j} spad{j} vq clkw win clr vbn vbp vref en{j} done{j} {q} vdda{j} vssa pixel"]
+                  f"XPIX{j} spad{j} vq clkw win clr vbn vbp en{j} done{j} {q} vdda{j} vssa pixel"]
         digital_in += [f"en{j}", f"done{j}"] + [f"q{j}_{k}" for k in range(16, 0, -1)]
         digital_out += [f"code{j}_{k}" for k in range(9, -1, -1)] + [f"valid{j}"]
 
@@ -265,12 +311,14 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
             "t_photon": t_edge0_pixel + photon.offset,
             "code": measure.bits_to_code([waves[f"v(code{j}_{k})"][read] for k in range(9, -1, -1)], v / 2),
             "valid": waves[f"v(valid{j})"][read] > v / 2,
-            "strobes": measure.pulses(time, waves[f"v(xpix{j}.strobe)"], v / 2, edge0 - 1e-9, window_end),
+            "strobes": measure.pulses(time, waves[f"v(done{j})"], v / 2, edge0 - 1e-9, window_end),
             "i_idle": i_idle,
             "q_conversion": q_window - i_idle * span,
             "recovered": t_edge0_pixel + photon.offset + RECOVERY <= t_stop,
         })
-    return t_edge0, results
+    vctrl = waves["v(vctrl)"]
+    drift = float(max(abs(vctrl.max() - biases["vctrl"]), abs(vctrl.min() - biases["vctrl"])))
+    return t_edge0, results, drift
 
 
 def code_figures(results, t_edge0):
@@ -296,10 +344,11 @@ def main(window_factory, figures_from):
     try:
         corner = Corner.from_environment()
         insertion = clock_insertion(corner)
-        biases = lock_dll(corner)
+        biases = find_lock(corner)
         window = window_factory()
-        t_edge0, results = whole_circuit(corner, window, biases, insertion)
+        t_edge0, results, drift = whole_circuit(corner, window, biases, insertion)
         figures = figures_from(window, t_edge0, results, biases, insertion)
+        figures["vctrl_drift_mv"] = 1e3 * drift
     except (SimulationError, measure.MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
