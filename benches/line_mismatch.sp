@@ -9,7 +9,7 @@
 .include $ROOT/levels/lead_in.sp
 
 * fixture current for 125 ps a stage at tt
-.param ibias = 39u
+.param ibias = 41u
 .param cbias = 45p
 
 * supplies

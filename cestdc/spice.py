@@ -80,3 +80,36 @@ def read_wrdata(path, columns):
     if np.any(np.diff(time) < 0):
         raise SimulationError(f"{path}: time does not increase")
     return time, table[:, 1::2].T
+
+
+def read_raw_ascii(path):
+    """Read an ngspice ASCII raw file into {vector name: values}; names lose any v( )."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no raw file")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path}: not an ASCII raw file") from error
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise SimulationError(f"{path}: garbled variable line {line!r}")
+        name = fields[1]
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(tokens)} values for {points} points of {count} vectors")
+    try:
+        table = np.array([float(token) for index, token in enumerate(tokens) if index % (count + 1)])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable value ({error})") from error
+    table = table.reshape(points, count)
+    return {name: table[:, column] for column, name in enumerate(names)}

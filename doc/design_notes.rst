@@ -279,3 +279,92 @@ with "time must increase": ngspice writes a breakpoint twice, at the same time. 
 check now refuses only a time that goes backwards and keeps the later of two equal samples. Run
 again on the same waveforms, the post script gives a replica error of 14.0% (ss_hot) and 22.4%
 (ss_cold), and the tt figures are unchanged.
+
+4.4 The lock phase cost a third of each whole-circuit run
+---------------------------------------------------------
+
+Locking the DLL from reset for 110 cycles took about 12 CPU minutes before every whole-circuit
+run, while dll_lock already judges the lock. Each whole-circuit bench now sweeps a held VCTRL on
+the replica line (seven points, then four inside the bracket, 14 ns each), interpolates the
+lock point and starts the whole circuit there. The search takes about 2 CPU minutes.
+
+4.5 The whole circuit started with a 70 mV kick on VCTRL
+--------------------------------------------------------
+
+Started from the lock point with only VCTRL and the biases set, the loop pulled VCTRL 78 mV low
+within 5 ns (tdc_full at tt) and took 30 ns to recover, which covered the whole 8-count window.
+The first REF edge met an empty replica line, so the PFD pumped for a whole period. Setting the
+PFD's enable latch clear and stretching the first clock period did not help, because the first
+FB edge reached the enable latch 0.37 ns after it. The bench now takes a snapshot of every DLL
+node at the end of the held run, a whole number of periods after its start, so the replica's
+edges in flight and the PFD state are those of lock, and the whole circuit starts from that
+snapshot. The pump's dummy node then still started at 0.08 V, because the operating point of
+the held run let the buffer rail, and it slewed up over 50 ns. Its initial value is now set to
+VCTRL in the held run. VCTRL then stays within 2 mV of the lock point (DLL alone, 40 ns, tt).
+
+4.6 The first lean-cell conversion run read a vector that no longer existed
+---------------------------------------------------------------------------
+
+The waveform list still named ``xpix0.strobe``, which the held STROBE had replaced with the
+pixel's DONE port, so a 15-minute run ended without codes. The benches read ``done0`` and count
+its rising edges as strobes.
+
+
+5 Delay-locked loop
+===================
+
+5.1 The lean line locked below the buffer's range
+-------------------------------------------------
+
+The lighter line cell ran 1.60 ns for sixteen stages at VCTRL = 0.48 V (tt) with the first bias
+mirror (four leg copies, 100 kohm degeneration, a floor of half a unit), so lock needed a VCTRL
+under the replica buffer's floor of about 0.4 V. At the fast end the same mirror gave only
+1.24 ns, because the legs' gates stayed 0.35 V from the rails. Three changes were tried on the
+replica line with VCTRL held (lock-point sweep at each corner, with the first latch sizes of
+2.7). The last row is the drawn mirror with the final latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Mirror
+     - VCTRL at lock, tt
+     - fastest, tt
+     - fastest, ss_hot
+   * - two leg copies, 4 um / 0.5 um V-to-I, 100 kohm
+     - 0.67 V
+     - 1.58 ns
+     - not run
+   * - three copies, floor a sixth of a unit, 25 kohm
+     - 0.33 V
+     - 1.13 ns
+     - 1.78 ns
+   * - three copies, no degeneration
+     - below 0.36 V
+     - 1.09 ns
+     - 1.72 ns
+   * - three copies, 0.8 um / 2.5 um V-to-I, 35 kohm (drawn)
+     - 0.56 V
+     - 1.30 ns
+     - 1.99 ns
+
+The drawn mirror locks at 0.57 V (tt), 0.46 V (ff_cold) and 0.42 V (ff_hot) in dll_lock, and its
+current rises faster than VCTRL. Its fastest setting is 1.99 ns at ss_hot and 2.07 ns at
+ss_cold, so the DLL cannot lock at either. With no degeneration the starving gates reach within
+0.04 V of their rails and ss_cold gives 1.71 ns, but the lock point at tt then falls under the
+buffer's floor. A V-to-I with no ceiling and a lock point inside the buffer's range at every
+corner is still open.
+
+5.2 The leg diodes had unequal ratios
+-------------------------------------
+
+The NMOS diodes were a fifth and the PMOS diodes 1/4.2 of the line's starving devices, so the
+line pulled up with less current than it pulled down. Both are now a quarter (0.25 um and
+0.315 um).
+
+5.3 At ff_hot VCTRL locked at 0.29 V
+------------------------------------
+
+Scratch runs of the DLL before the mirror change locked at ff_hot with VCTRL at 0.29 V, below
+the range of the pump and its buffer, and the replica error stayed at -1.58%. With the mirror of
+5.1 ff_hot locks at 0.42 V, in 59 cycles, with 0.75% error.

@@ -26,7 +26,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - One decision. EN clocks the capture of a shared Gray count, STROBE sets DONE, and only
        one strobe reaches the latches in a window.
      - conversion (two starts 10 ps either side of a code boundary, STROBE pulses counted per
-       pixel), run as ``make conversion`` until it fits the sign-off run time (pending)
+       pixel) at every corner
    * - R2
      - The periphery's clock insertion delay (170 to 570 ps over corners) sat in the in-pixel
        latency budget of 0.30 LSB.
@@ -34,7 +34,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - The code is referred to edge 0 at the pixel's CLKW input. The insertion delay is an
        array offset and is given per corner.
      - clock_insertion prints the insertion delay at every corner; conversion uses one
-       ``T_LAT`` at every corner (pending)
+       ``T_LAT`` at every corner
    * - R3
      - REF came from a sharp launch copy and FB from a starved stage, so the two taps differed
        by 32 to 55 ps and the line locked about 4.7% short.
@@ -68,7 +68,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - The codes ran from 1 to 1024 and the clamp made the last code two LSB wide.
      - blocking
      - CODE = 16 c + 15 - m with c = N - 1, no clamp, a negative code is invalid.
-     - Icarus logic bench end cases (``make logic``); conversion and tdc_full codes (pending)
+     - Icarus logic bench end cases (``make logic``); conversion and tdc_full codes
    * - R9
      - A first-FB flag gated onto REF could make a false REF edge and hold the loop at the
        fastest rail.
@@ -80,14 +80,14 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - minor
      - Such a photon is strobed at edge 1 with c = 0 and m = 16, so its code is -1 and VALID is
        low.
-     - Icarus logic bench; conversion start ``stale`` prints ``stale_valid`` (pending)
+     - Icarus logic bench; conversion start ``stale`` prints ``stale_valid``
    * - R11
      - Whole-circuit benches needed 23 to 59 minutes, past the run limit.
      - margin
      - The DLL locks alone first, and the whole circuit starts from its biases with ``.ic``,
        one pixel per start side by side.
-     - CPU time of every bench in the README. The whole-circuit benches still need more than an
-       hour at tt and run outside sign-off (pending ``whole_circuit_runtime``)
+     - CPU time of every bench in the README. Each whole-circuit bench now finds its lock point
+       by a VCTRL search on the replica line (L11)
 
 2 Findings of the second review
 ===============================
@@ -111,15 +111,15 @@ written. The table gives the fix now in the design and what covers it.
      - blocking
      - The valid flag is DONE, which only STROBE sets, sampled when LOAD rises. A photon that
        passed all 16 stages before edge 1 still gives code -1, which is invalid.
-     - Icarus logic bench (EN without DONE, code -1); conversion start ``stale`` (pending)
+     - Icarus logic bench (EN without DONE, code -1); conversion start ``stale``
    * - S2
      - A photon in the last period is strobed by edge 64, and WIN falling just after it would
        load CODE before the latches and the ones count have settled.
      - blocking
      - window_ctrl raises LOAD two periods after the last edge and CLR one period later. SYNC is
        accepted only after CLR, and CLR is also held through reset.
-     - Icarus logic bench window timing; tdc_full start ``late`` (period 63, pending); the
-       STROBE to CODE constraint comes with the logic flow (pending)
+     - Icarus logic bench window timing; tdc_full start ``late`` (period 63); the STROBE to
+       CODE constraint comes with the logic flow (pending)
    * - S3
      - The coarse-fine boundary offset b was aimed at zero. Gate delays 30% short at ff_cold
        give b = -37 ps, so every code 16 c + 15 is 0.3 LSB wide too much and the DNL model
@@ -136,8 +136,7 @@ written. The table gives the fix now in the design and what covers it.
      - blocking
      - The grid must hold the drop from the replica to the farthest pixel to 1 mV on each rail.
        The whole-circuit benches run every pixel 1 mV below VDD and 1 mV above ground.
-     - conversion and tdc_full apply it (both pending); the model's share is open with the
-       model
+     - conversion and tdc_full apply it; the model's share is open with the model
    * - S5
      - The array legs carry about 15 uA each into 50 pF, a time constant near 500 ns, so they
        need microseconds, not 200 cycles, to settle to 0.2%.
@@ -145,3 +144,92 @@ written. The table gives the fix now in the design and what covers it.
      - The array biases get their own ready time, measured in dll_lock (``array_ready_us``),
        and no window may start before it. The 200-cycle row still judges the replica.
      - dll_lock; the whole-circuit benches start the array legs at their settled value
+
+3 Findings on the first landed circuit
+======================================
+
+The first landed circuit was read as netlists and run logs, and its revised plan was read once
+more. The table gives each fault that was shown, the fix and what covers it. Parts marked open
+are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The 38-transistor sense latch made 73% of an 830-transistor pixel, and the conversion
+       bench never finished within the run limit.
+     - blocking
+     - A 12-transistor gate-input latch, an 18-transistor line cell and a 355-transistor pixel.
+     - conversion at every corner and tdc_full at tt inside ``signoff run``; CPU times in the
+       README
+   * - L2
+     - The track switches read rising and falling nodes up to 47 ps apart at ss.
+     - blocking
+     - The line node reaches the latch through two gates only, with an inverter's trip point.
+     - latch_decision, a project row of at most 12 ps at every corner
+   * - L3
+     - With VCTRL at VDD at ss_cold the V-to-I sat at its ceiling and the replica ran 22% slow.
+     - blocking
+     - A long, lightly degenerated V-to-I whose current rises faster than VCTRL. The line's
+       own fastest setting at ss_cold is still open.
+     - dll_lock at every corner; the line range bench is open (``line_range``)
+   * - L4
+     - Array and replica diodes of minimum size gave 10 to 16% sigma between them.
+     - blocking
+     - Open: array legs of large devices with their own V-to-I.
+     - open (``array_legs``)
+   * - L5
+     - The NMOS and PMOS leg ratios differed (1:5 and 1:4.2).
+     - margin
+     - Both diodes are now a quarter of the line's starving devices. Line benches biased from
+       the mirror at their own corner are open.
+     - line_delay at the fixture; the rise-against-fall row is open (``rise_fall``)
+   * - L6
+     - The array clock load was half what the pixels present.
+     - margin
+     - Open: CLKW load from the pixel netlist and a wire estimate, driver sized on it.
+     - open (``array_clock_load``)
+   * - L7
+     - The DLL drew 244.8 uA against 250 uA.
+     - margin
+     - The lighter line cell and fewer mirror legs.
+     - dll_lock ``dll_current_ua`` at tt
+   * - L8
+     - The fresh-machine set-up installed only the Python packages.
+     - minor
+     - ``.ci/run`` installs make, Icarus and patch from Debian where they are missing and fails
+       with a plain message for ngspice 45 and signoff.
+     - the clean-clone CI run
+   * - L9
+     - A series resistor from the replica legs to the array could not both isolate the loop and
+       carry the array's gate leakage.
+     - blocking
+     - No series resistor is used. Array legs of their own are open (L4).
+     - open (``array_legs``)
+   * - L10
+     - The array's rail drop and its own switching were in no budget.
+     - margin
+     - The whole-circuit benches run every pixel 1 mV off each rail. Burst coupling is open.
+     - conversion and tdc_full; burst case open (``burst_coupling``)
+   * - L11
+     - Each whole-circuit bench spent 7 to 13 minutes locking the DLL from reset.
+     - margin
+     - The lock point is found by two VCTRL sweeps on the replica line, and the whole circuit
+       runs closed-loop from it and prints VCTRL's drift.
+     - conversion and tdc_full (``vctrl_drift_mv``)
+   * - L12
+     - The boundary offset had to sit within a 20 ps window at typical.
+     - margin
+     - Open: a locked delay in place of part of the gate delays.
+     - open (``boundary_offset``)
+   * - L13
+     - A mid-supply reference has almost no overdrive at 1.08 V and -20 C.
+     - margin
+     - The latch has no reference. Its input is a clocked inverter.
+     - latch_decision

@@ -113,3 +113,49 @@ def test_a_missing_measure_that_is_not_optional_fails():
         spice.measures(LOG, ["delay0", "vbn1"], optional=["delay1"])
     with pytest.raises(SimulationError):
         spice.measures("delay0 = garbled\n", ["delay0"])
+
+
+# ------------------------------------------------------------------
+# ASCII raw files
+# ------------------------------------------------------------------
+
+RAW = """Title: locked DLL state
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(xdll.x0)	voltage
+	2	xdll.xpfd.en	voltage
+Values:
+ 0	0.000000000000000e+00
+	1.200000000000000e+00
+	0.000000000000000e+00
+ 1	1.400000000000000e-08
+	2.500000000000000e-01
+	1.100000000000000e+00
+"""
+
+
+def test_raw_file_gives_each_vector_by_its_node_name(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    waves = spice.read_raw_ascii(path)
+    assert list(waves) == ["time", "xdll.x0", "xdll.xpfd.en"]
+    assert waves["time"][-1] == pytest.approx(14e-9)
+    assert waves["xdll.x0"].tolist() == pytest.approx([1.2, 0.25])
+    assert waves["xdll.xpfd.en"][-1] == pytest.approx(1.1)
+
+
+def test_short_or_missing_raw_file_fails(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(SimulationError):
+        spice.read_raw_ascii(path)
+    path.write_text(RAW.replace("2.500000000000000e-01", "garbled"))
+    with pytest.raises(SimulationError):
+        spice.read_raw_ascii(path)
+    with pytest.raises(SimulationError):
+        spice.read_raw_ascii(tmp_path / "absent.raw")

@@ -12,11 +12,11 @@ from cestdc import design, measure, spice
 from cestdc.spice import ROOT, SimulationError
 
 LEVELS = ["line_cell", "fine_line", "lead_in", "pixel", "dll"]
-CLOCK_DELAY = 1e-9          # first CLK rising edge
+CLOCK_DELAY = 0.5e-9        # first CLK rising edge
 RESET_CYCLES = 5            # DLL reset after power-up
 SEARCH_CONTROLS = (0.30, 0.38, 0.46, 0.55, 0.65, 0.80, 1.00)   # share of VDD, first VCTRL sweep
 REFINE_POINTS = 4           # second sweep inside the bracket
-SEARCH_RUN = 14e-9          # s, transient at each held VCTRL
+SEARCH_RUN = 7 * design.PERIOD  # transient at each held VCTRL, whole periods
 SETTLE_CYCLES = 6           # whole circuit from the locked state
 ARRAY_BIAS_LOAD = "50p"     # rest of the array on each bias line
 ARRAY_CLOCK_LOAD = "5p"     # rest of the array on CLKW
@@ -99,6 +99,22 @@ def _supplies(corner):
 BIAS_NODES = ["xdll.vbn_r", "xdll.vbp_r", "vbn", "vbp"]
 
 
+def _held_dll(corner, title, control, vctrl):
+    """Deck lines of the DLL with its loop opened at VCTRL by a held source.
+
+    The source takes the pump current and the array legs settle unloaded. The
+    pump's dummy node starts at VCTRL, because the operating point otherwise
+    lets the buffer rail there and it takes some 50 ns to slew back.
+    """
+    lines = _head(corner, title, control)
+    lines += _supplies(corner)
+    lines += ["VRST rst 0 0",
+              "XDLL clk rst iref vctrl vbn vbp vdd 0 dll",
+              f"VHOLD vctrl 0 {vctrl:.5f}",
+              f".ic v(xdll.vdum)={vctrl:.5f}"]
+    return lines
+
+
 def _sweep(corner, stem, controls):
     """Sixteen-stage delay and settled biases at each held VCTRL, one ngspice run."""
     v = corner.vdd
@@ -113,13 +129,7 @@ def _sweep(corner, stem, controls):
         for node in BIAS_NODES:
             control.append(f"meas tran {_flat(node)}{index} avg v({node}) "
                            f"from={measure_from:.4e} to={SEARCH_RUN:.4e}")
-    lines = _head(corner, "cestdc lock point search", control)
-    lines += _supplies(corner)
-    # The loop is opened at VCTRL: the held source takes the pump current and
-    # the array legs settle unloaded.
-    lines += ["VRST rst 0 0",
-              "XDLL clk rst iref vctrl vbn vbp vdd 0 dll",
-              f"VHOLD vctrl 0 {controls[0]:.5f}"]
+    lines = _held_dll(corner, "cestdc lock point search", control, controls[0])
     names = []
     for index in range(len(controls)):
         names += [f"delay{index}"] + [f"{_flat(node)}{index}" for node in BIAS_NODES]
@@ -162,8 +172,32 @@ def find_lock(corner):
     step = (high["vctrl"] - low["vctrl"]) / (REFINE_POINTS + 1)
     inner = [low["vctrl"] + step * k for k in range(1, REFINE_POINTS + 1)]
     point, _ = lock_point([low, high] + _sweep(corner, "search_fine", inner))
-    biases = {"vctrl": point["vctrl"], **{node: point[node] for node in BIAS_NODES}}
-    return biases
+    return _snapshot(corner, point["vctrl"])
+
+
+def _snapshot(corner, vctrl):
+    """Every DLL node at the end of a run held at the lock point, for the whole circuit's .ic.
+
+    The run ends a whole number of periods after its start, so its last point
+    has the clock phase of the whole circuit's first point, with the replica's
+    edges in flight and the PFD in its locked state. Without them the first
+    REF edge meets an empty line and the PFD pumps for a whole period.
+    """
+    control = [f"tran 20p {SEARCH_RUN:.4e}", "set filetype=ascii", "write snapshot.raw"]
+    lines = _held_dll(corner, "cestdc locked DLL state", control, vctrl)
+    deck = corner.workdir / "snapshot.sp"
+    deck.write_text("\n".join(lines + [".end"]) + "\n")
+    spice.run(deck, corner.workdir)
+    waves = spice.read_raw_ascii(corner.workdir / "snapshot.raw")
+    if "time" not in waves or abs(waves["time"][-1] - SEARCH_RUN) > 1e-12:
+        raise SimulationError("the locked DLL state does not end at the end of its run")
+    state = {name: float(values[-1]) for name, values in waves.items()
+             if name.startswith("xdll.") and "#" not in name}
+    missing = [node for node in ["xdll.x0", "xdll.xpfd.en", *BIAS_NODES[:2]] if node not in state]
+    if missing:
+        raise SimulationError("the locked DLL state lacks " + ", ".join(missing))
+    state.update(vctrl=vctrl, vbn=float(waves["vbn"][-1]), vbp=float(waves["vbp"][-1]))
+    return state
 
 
 def clock_insertion(corner):
@@ -247,7 +281,7 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     lines = _head(corner, f"cestdc whole circuit, {pixels_label}", ["run", *control])
     lines += _supplies(corner)
     lines += ["VRST rst 0 0",
-              f"VRSTN rst_n 0 pwl(0 {v} 0.5n {v} 0.55n 0 1.5n 0 1.55n {v})",
+              f"VRSTN rst_n 0 pwl(0 {v} 0.05n {v} 0.1n 0 0.35n 0 0.4n {v})",
               f"VSYNC sync 0 pwl(0 0 {clock_edge(sync_cycle) - 1e-9:.4e} 0 "
               f"{clock_edge(sync_cycle) - 0.95e-9:.4e} {v} {clock_edge(sync_cycle) + 0.95e-9:.4e} {v} "
               f"{clock_edge(sync_cycle) + 1e-9:.4e} 0)",
@@ -263,7 +297,9 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
               f"CWIN win 0 {ARRAY_LINE_LOAD}",
               f"RCLR clr_drive clr {LINE_DRIVE}",
               f"CCLR clr 0 {ARRAY_LINE_LOAD}"]
-    lines.append(".ic " + " ".join(f"v({name})={value:.5f}" for name, value in biases.items()))
+    names = sorted(biases)
+    for first in range(0, len(names), 8):
+        lines.append(".ic " + " ".join(f"v({name})={biases[name]:.5f}" for name in names[first:first + 8]))
 
     # pixels, each on its own analog supply
     digital_in = ["clk", "sync", "test", "rst_n", "clkw"]
