@@ -327,6 +327,11 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     spice.run(deck, corner.workdir)
     time, waves = _load(corner.workdir, where)
 
+    # The run's last point stands for the stop time, which the deck rounds.
+    if abs(time[-1] - t_stop) > 1e-12:
+        raise SimulationError(f"the run ends at {time[-1] * 1e9:.4f} ns, not at {t_stop * 1e9:.4f} ns")
+    t_stop = float(time[-1])
+
     edges = measure.crossings(time, waves["v(clkw)"], v / 2, "rise")
     edges = edges[edges > edge0 - 1e-9]
     if edges.size == 0:
