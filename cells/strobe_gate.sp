@@ -31,10 +31,14 @@ XMe1 EN    latch VDD   VDD sg13_lv_pmos w=1.60u l=0.13u as=0.464p ad=0.464p ps=3
 XMe2 EN    latch VSS   VSS sg13_lv_nmos w=0.80u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
 
 * hold loop, closed while CLKW is high
-XMk1 hold  EN    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMk2 hold  EN    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
-XMk3 latch CLKW  hold  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
-XMk4 latch clkwb hold  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
+* A HIT that arrives with the closing edge leaves the latch undecided, and
+* STROBE and the capture follow EN however late it resolves. The loop is
+* sized to regenerate within a few tens of picoseconds, well inside the
+* 150 ps for which the count at the pixel holds after the edge.
+XMk1 hold  EN    VDD   VDD sg13_lv_pmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMk2 hold  EN    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMk3 latch CLKW  hold  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMk4 latch clkwb hold  VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 
 * ------------------------------------------------------------------
 * Strobe: set by EN . CLKW, held until CLR

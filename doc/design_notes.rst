@@ -43,6 +43,20 @@ STROBE add up to about 370 ps. The decision now takes HIT itself, one lead-in de
 line zero, and the NAND3, the input gate and the EN inverter were widened. The same sweep now
 reads m = 0 just before the decision and m = 16 just after it.
 
+1.5 A HIT at the closing edge gave a late strobe at ss_hot
+---------------------------------------------------------
+
+In the conversion run at ss_hot, the photon 10 ps before the code boundary at edge 4 gave code
+75 (c = 4, m = 4) instead of 63. HIT reached the decision latch as it closed, the latch stayed
+undecided, and EN rose late (m = 4 puts the strobe about 0.5 ns after the edge), so STROBE
+sampled the line late and the capture read the count after it had moved. The hold loop of the latch was a minimum inverter
+and transmission gate, too weak to regenerate quickly at 1.08 V. It was widened to 1.2 um /
+0.6 um and 0.6 um, so that the latch regenerates faster than the 150 ps for which the count at
+the pixel holds. The same start then gave code 63, and the twelve starts at ss_hot were
+within 1 LSB. The wider loop adds about 57 fC to a conversion (tdc_full at tt,
+532 fC against 475 fC).
+
+
 2 Fine line
 ===========
 

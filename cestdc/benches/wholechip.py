@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# wholechip.py   DLL lock, then the whole circuit in one window
+# wholechip.py   lock point, then the whole circuit in one window
 # ------------------------------------------------------------------
 
 import math
@@ -13,7 +13,6 @@ from cestdc.spice import ROOT, SimulationError
 
 LEVELS = ["line_cell", "fine_line", "lead_in", "pixel", "dll"]
 CLOCK_DELAY = 0.5e-9        # first CLK rising edge
-RESET_CYCLES = 5            # DLL reset after power-up
 SEARCH_CONTROLS = (0.30, 0.38, 0.46, 0.55, 0.65, 0.80, 1.00)   # share of VDD, first VCTRL sweep
 REFINE_POINTS = 4           # second sweep inside the bracket
 SEARCH_RUN = 7 * design.PERIOD  # transient at each held VCTRL, whole periods
@@ -21,7 +20,7 @@ SETTLE_CYCLES = 6           # whole circuit from the locked state
 ARRAY_BIAS_LOAD = "50p"     # rest of the array on each bias line
 ARRAY_CLOCK_LOAD = "5p"     # rest of the array on CLKW
 ARRAY_LINE_LOAD = "1p"      # WIN and CLR wires across the array
-LINE_DRIVE = 200             # ohm, WIN and CLR drivers
+LINE_DRIVE = 200            # ohm, WIN and CLR drivers
 LOCAL_DRIVE = 1e3           # ohm, CKEN into the clock gate
 VQ = 0.2                    # V, quench gate bias
 RECOVERY = 30e-9            # s, SPAD recharge and line return after a photon
@@ -262,7 +261,11 @@ def _load(workdir, where):
 
 
 def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
-    """Run the whole circuit from the locked DLL and return edge 0 and per-pixel results."""
+    """Run the whole circuit from the locked DLL.
+
+    Returns edge 0, the per-pixel results and the largest excursion of VCTRL
+    from the lock point.
+    """
     v = corner.vdd
     count = len(window.photons)
     sync_cycle = SETTLE_CYCLES
