@@ -33,8 +33,8 @@ XMe2 EN    latch VSS   VSS sg13_lv_nmos w=0.80u l=0.13u as=0.232p ad=0.232p ps=2
 * hold loop, closed while CLKW is high
 * A HIT that arrives with the closing edge leaves the latch undecided, and
 * STROBE and the capture follow EN however late it resolves. The loop is
-* sized to regenerate within a few tens of picoseconds, well inside the
-* 150 ps for which the count at the pixel holds after the edge.
+* wide, so that it regenerates inside the 150 ps for which the count at the
+* pixel holds after the edge.
 XMk1 hold  EN    VDD   VDD sg13_lv_pmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMk2 hold  EN    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMk3 latch CLKW  hold  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
