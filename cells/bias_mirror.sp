@@ -23,11 +23,12 @@ XCB   PBIAS VDD   cap_cmim w=10u l=10u
 * ------------------------------------------------------------------
 * A long, narrow device with light degeneration, so the current rises faster
 * than VCTRL and the fast end of the range reaches well past the lock point.
-* VCTRL locks near 0.55 V at typical and 0.40 V at ff_hot, the buffer's floor.
+* VCTRL locks near 0.57 V at typical and 0.42 V at ff_hot, just above the
+* buffer's floor.
 XMV   pg    VCTRL vs    VSS sg13_lv_nmos w=0.80u l=2.50u as=0.232p ad=0.232p ps=2.18u pd=2.18u
 XRV   vs    VSS   VSS   rhigh w=0.5u l=12u
 
-* floor current, a sixth of an NMOS unit, keeps the line running at VCTRL = 0
+* floor current, 0.15 of an NMOS unit, keeps the line running at VCTRL = 0
 XMF   pg    IREF  VSS   VSS sg13_lv_nmos w=0.15u l=4.00u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 * current reference of the legs, a third of each leg
@@ -40,8 +41,7 @@ XMG3  ng    ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=
 * ------------------------------------------------------------------
 * Each diode has the line's starving length and a quarter of its width, so a
 * line stage carries four times the leg current, twelve times the reference.
-* The copies are wide for a low saturation voltage, so the legs come close to
-* the rails at full VCTRL.
+* The copies are wide for a low saturation voltage.
 XMRC1 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
 XMRC2 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
 XMRC3 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
