@@ -281,9 +281,9 @@ finished after 60 minutes, and tdc_full (3 pixels through a 64-count window) had
 minutes without finishing. The lock phase alone takes about 12 minutes. Every pixel holds about
 830 PSP transistors, 608 of them in its 16 track-and-latch sense latches, and the replica line
 switches all through the run, so the step stays near 16 ps and every step evaluates every device.
-Both benches now run as ``make conversion`` and ``make tdc_full`` outside sign-off, and their rows
-are pending. A sense latch with fewer devices, or fewer idle devices per pixel in the bench, is
-needed before they fit the run time.
+Both benches were moved outside sign-off until they fit the run time. With the 12-transistor
+latch of 2.6 and the lock-point search of 4.4 they run inside ``signoff run`` again, in about
+26 CPU minutes each at tt.
 
 4.3 A repeated breakpoint voided two DLL runs
 ---------------------------------------------
