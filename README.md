@@ -126,6 +126,10 @@ taken while six runs shared the machine.
 | conversion | lock point, then 13 pixels in one 8-count window | 26 min |
 | tdc_full | lock point, then 3 pixels in one 64-count window | 26 min |
 
+A whole `signoff run` on a clean clone took 34 minutes on 8 cores (179 CPU minutes), with
+conversion at five corners, tdc_full, dll_lock at five corners, 30 line_mismatch samples and
+the planted fault.
+
 The Python measurements have pytest tests in `tests/`, and the logic has a self-checking Icarus
 testbench, run with
 `iverilog -g2012 -s logic_tb -o build/logic/logic_tb.vvp benches/logic/logic_tb.sv rtl/*.sv && vvp -n build/logic/logic_tb.vvp`.
