@@ -323,6 +323,15 @@ The waveform list still named ``xpix0.strobe``, which the held STROBE had replac
 pixel's DONE port, so a 15-minute run ended without codes. The benches read ``done0`` and count
 its rising edges as strobes.
 
+4.7 The full-window run ended a femtosecond short of its stop time
+------------------------------------------------------------------
+
+With the first clock edge moved to 0.5 ns, the stop time of tdc_full came out as 148.00000000000003
+ns in Python, while the deck rounds it to 1.4800e-07 s, so the charge integral asked for a point
+past the last sample and the bench stopped with "integration interval lies outside the
+waveform". The bench now checks that the run ends within 1 ps of the requested stop and takes
+its last point as the stop time.
+
 
 5 Delay-locked loop
 ===================

@@ -136,10 +136,8 @@ def _sweep(corner, stem, controls):
     # A stage-16 edge that does not arrive within the run fails its measure.
     # That point is slower than the run, and no other figure may be missing.
     delays = [f"delay{index}" for index in range(len(controls))]
-    deck = corner.workdir / f"{stem}.sp"
-    deck.write_text("\n".join(lines + [".end"]) + "\n")
-    log = spice.run(deck, corner.workdir, tolerated=r"measure\s+delay\d+\s|meas tran delay\d+ .* failed!")
-    found = spice.measures(log, names, optional=delays)
+    found = _measured_run(corner, stem, lines, names, optional=delays,
+                          tolerated=r"measure\s+delay\d+\s|meas tran delay\d+ .* failed!")
     return [{"vctrl": vc, "delay": found.get(f"delay{index}", math.inf),
              **{node: found[f"{_flat(node)}{index}"] for node in BIAS_NODES}}
             for index, vc in enumerate(controls)]
@@ -184,9 +182,7 @@ def _snapshot(corner, vctrl):
     """
     control = [f"tran 20p {SEARCH_RUN:.4e}", "set filetype=ascii", "write snapshot.raw"]
     lines = _held_dll(corner, "cestdc locked DLL state", control, vctrl)
-    deck = corner.workdir / "snapshot.sp"
-    deck.write_text("\n".join(lines + [".end"]) + "\n")
-    spice.run(deck, corner.workdir)
+    spice.run(_write_deck(corner, "snapshot", lines), corner.workdir)
     waves = spice.read_raw_ascii(corner.workdir / "snapshot.raw")
     if "time" not in waves or abs(waves["time"][-1] - SEARCH_RUN) > 1e-12:
         raise SimulationError("the locked DLL state does not end at the end of its run")
@@ -213,10 +209,15 @@ def clock_insertion(corner):
     return _measured_run(corner, "insertion", lines, ["insertion"])["insertion"]
 
 
-def _measured_run(corner, stem, lines, names):
+def _write_deck(corner, stem, lines):
     deck = corner.workdir / f"{stem}.sp"
     deck.write_text("\n".join(lines + [".end"]) + "\n")
-    return spice.measures(spice.run(deck, corner.workdir), names)
+    return deck
+
+
+def _measured_run(corner, stem, lines, names, optional=(), tolerated=None):
+    log = spice.run(_write_deck(corner, stem, lines), corner.workdir, tolerated=tolerated)
+    return spice.measures(log, names, optional=optional)
 
 
 def _flat(node):
@@ -322,12 +323,8 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     lines += [f"AOUT{k} [d_{name}] [{name}] to_analog" for k, name in enumerate(digital_out)]
     lines += [f".model to_logic adc_bridge in_low={v / 2:.4f} in_high={v / 2:.4f} rise_delay=1p fall_delay=1p",
               f".model to_analog dac_bridge out_low=0 out_high={v} out_undef={v / 2} t_rise=50p t_fall=50p",
-              f".tran 20p {t_stop:.4e}",
-              ".end"]
-
-    deck = corner.workdir / f"{pixels_label}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    spice.run(deck, corner.workdir)
+              f".tran 20p {t_stop:.4e}"]
+    spice.run(_write_deck(corner, pixels_label, lines), corner.workdir)
     time, waves = _load(corner.workdir, where)
 
     # The run's last point stands for the stop time, which the deck rounds.
