@@ -323,8 +323,8 @@ The waveform list still named ``xpix0.strobe``, which the held STROBE had replac
 pixel's DONE port, so a 15-minute run ended without codes. The benches read ``done0`` and count
 its rising edges as strobes.
 
-4.7 The full-window run ended a femtosecond short of its stop time
-------------------------------------------------------------------
+4.7 The full-window run ended a rounding error short of its stop time
+---------------------------------------------------------------------
 
 With the first clock edge moved to 0.5 ns, the stop time of tdc_full came out as 148.00000000000003
 ns in Python, while the deck rounds it to 1.4800e-07 s, so the charge integral asked for a point
