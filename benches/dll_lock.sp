@@ -4,9 +4,6 @@
 * dll_lock.sp   DLL lock from reset with the array bias load
 * ------------------------------------------------------------------
 
-.include $ROOT/levels/line_cell.sp
-.include $ROOT/levels/fine_line.sp
-.include $ROOT/levels/lead_in.sp
 .include $ROOT/levels/dll.sp
 
 .param release = 10.5n
@@ -31,13 +28,13 @@ XDLL  clk rst iref vctrl vbn vbp vdd 0 dll
 CBN   vbn        0   50p
 CBP   vbp        vdd 50p
 
-.save v(rst) v(xdll.x0) v(xdll.xline.x16) v(vbn) v(vbp) v(xdll.vbn_r) v(xdll.vbp_r) i(vdd) v(vctrl)
+.save v(rst) v(xdll.xline.x0) v(xdll.xline.x16) v(vbn) v(vbp) v(xdll.vbn_r) v(xdll.vbp_r) i(vdd) v(vctrl)
 .tran 20p 522n
 
 .control
 set num_threads=1
 run
-wrdata dll_lock.txt v(rst) v(xdll.x0) v(xdll.xline.x16) v(vbn) v(vbp) v(xdll.vbn_r) v(xdll.vbp_r) i(vdd)
+wrdata dll_lock.txt v(rst) v(xdll.xline.x0) v(xdll.xline.x16) v(vbn) v(vbp) v(xdll.vbn_r) v(xdll.vbp_r) i(vdd)
 quit
 .endc
 

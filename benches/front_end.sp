@@ -6,8 +6,6 @@ front end: SPAD avalanche to HIT, dead time and charge per conversion
 .param tphoton=20n vq=0.2 vbd=10
 
 .include $ROOT/benches/models/spad_model.sp
-.include $ROOT/levels/line_cell.sp
-.include $ROOT/levels/lead_in.sp
 
 * ------------------------------------------------------------------
 * Supplies and biases
@@ -27,7 +25,7 @@ VBP   vbp   0 {vdd-0.6}
 * ------------------------------------------------------------------
 XSPAD spad anode spad_model tphoton={tphoton} vbd={vbd}
 XFE   spad vq hit vfe 0 spad_frontend
-XLEAD hit x0 tap vbn vbp vdd 0 lead_in
+XLEAD hit x0 tap qlead 0 vbn vbp vdd 0 line_cell
 
 .tran 20p {tphoton+100n}
 .save v(spad) v(hit) i(VFE)

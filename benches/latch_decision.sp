@@ -4,8 +4,6 @@
 * latch_decision.sp   rise-fall decision skew of the sense latch
 * ------------------------------------------------------------------
 
-.include $ROOT/levels/line_cell.sp
-.include $ROOT/levels/lead_in.sp
 
 * search variables, set by the control loop
 .param vctrl = 0.6
@@ -45,7 +43,7 @@ XMD2N hit   drvb 0   0   sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.5
 
 * The two latches under test get one strobe each, so that both searches
 * share every run. The other latches stay open as in a waiting pixel.
-XLEAD  hit x0 t0 vbn vbp vddl 0 lead_in
+XLEAD hit x0 t0 qlead 0 vbn vbp vddl 0 line_cell
 XCELL1 x0  x1 t1 q1 0    vbn vbp vddl 0 line_cell
 XCELL2 x1  x2 t2 q2 0    vbn vbp vddl 0 line_cell
 XCELL3 x2  x3 t3 q3 stra vbn vbp vddl 0 line_cell

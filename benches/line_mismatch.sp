@@ -4,9 +4,6 @@
 * line_mismatch.sp   stage-delay spread of the fine line
 * ------------------------------------------------------------------
 
-.include $ROOT/levels/line_cell.sp
-.include $ROOT/levels/fine_line.sp
-.include $ROOT/levels/lead_in.sp
 
 * fixture current for 125 ps a stage at tt
 .param ibias = 41u
@@ -31,8 +28,7 @@ XMD2P hit  drvb vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.29p ad=0.29p ps=2.58u 
 XMD2N hit  drvb 0   0   sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * lead-in and fine line, latches open
-XLEAD  hit x0 tref vbn vbp vdd 0 lead_in
-XLINE  x0 tfb q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 0 vbn vbp vdd 0 fine_line
+XLINE  hit tref tfb q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 0 vbn vbp vdd 0 fine_line
 
 * tap loads
 XMLtrefP trefl tref vdd vdd sg13_lv_pmos w=0.40u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
@@ -40,10 +36,10 @@ XMLtrefN trefl tref 0   0   sg13_lv_nmos w=0.20u l=0.13u as=0.058p ad=0.058p ps=
 XMLtfbP tfbl tfb vdd vdd sg13_lv_pmos w=0.40u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
 XMLtfbN tfbl tfb 0   0   sg13_lv_nmos w=0.20u l=0.13u as=0.058p ad=0.058p ps=0.98u pd=0.98u
 
-.save v(x0) v(xline.x1) v(xline.x2) v(xline.x3) v(xline.x4) v(xline.x5) v(xline.x6) v(xline.x7) v(xline.x8) v(xline.x9) v(xline.x10) v(xline.x11) v(xline.x12) v(xline.x13) v(xline.x14) v(xline.x15) v(xline.x16)
+.save v(xline.x0) v(xline.x1) v(xline.x2) v(xline.x3) v(xline.x4) v(xline.x5) v(xline.x6) v(xline.x7) v(xline.x8) v(xline.x9) v(xline.x10) v(xline.x11) v(xline.x12) v(xline.x13) v(xline.x14) v(xline.x15) v(xline.x16)
 
 * crossings of the photon edge
-.meas tran t0 when v(x0)={vdd/2} td=0.5n fall=1
+.meas tran t0 when v(xline.x0)={vdd/2} td=0.5n fall=1
 .meas tran t1 when v(xline.x1)={vdd/2} td=0.5n rise=1
 .meas tran t2 when v(xline.x2)={vdd/2} td=0.5n fall=1
 .meas tran t3 when v(xline.x3)={vdd/2} td=0.5n rise=1

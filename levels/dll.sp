@@ -14,8 +14,7 @@ XMD2P lin   clkb  VDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.290p ad=0.290p ps=2.
 XMD2N lin   clkb  VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * lead-in and fine line on the replica legs, latches open as in a waiting pixel
-XLEAD lin x0 ref vbn_r vbp_r VDD VSS lead_in
-XLINE x0 fb q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
+XLINE lin ref fb q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 +     VSS vbn_r vbp_r VDD VSS fine_line
 
 * wire estimates of the two taps, kept equal

@@ -9,8 +9,7 @@
 * Front end and line
 * ------------------------------------------------------------------
 XFRONT  SPAD VQ HIT VDDA VSS spad_frontend
-XLEAD   HIT X0 TAP0 VBN VBP VDDA VSS lead_in
-XLINE   X0 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
+XLINE   HIT TAP0 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
 +       DONE VBN VBP VDDA VSS fine_line
 * The decision takes HIT itself, one lead-in delay ahead of the line zero, so
 * the boundary offset is the gate delays less one locked stage delay. The held

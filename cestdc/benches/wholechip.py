@@ -11,7 +11,7 @@ from pathlib import Path
 from cestdc import design, measure, spice
 from cestdc.spice import ROOT, SimulationError
 
-LEVELS = ["line_cell", "fine_line", "lead_in", "pixel", "dll"]
+LEVELS = ["pixel", "dll"]
 CLOCK_DELAY = 0.5e-9        # first CLK rising edge
 SEARCH_CONTROLS = (0.30, 0.38, 0.46, 0.55, 0.65, 0.80, 1.00)   # share of VDD, first VCTRL sweep
 REFINE_POINTS = 4           # second sweep inside the bracket
@@ -123,7 +123,7 @@ def _sweep(corner, stem, controls):
     for index, vc in enumerate(controls):
         control += [f"alter vhold = {vc:.5f}",
                     f"tran 20p {SEARCH_RUN:.4e}",
-                    f"meas tran delay{index} trig v(xdll.x0) val={half:.4f} fall=2 "
+                    f"meas tran delay{index} trig v(xdll.xline.x0) val={half:.4f} fall=2 "
                     f"targ v(xdll.xline.x16) val={half:.4f} fall=2"]
         for node in BIAS_NODES:
             control.append(f"meas tran {_flat(node)}{index} avg v({node}) "
@@ -188,7 +188,7 @@ def _snapshot(corner, vctrl):
         raise SimulationError("the locked DLL state does not end at the end of its run")
     state = {name: float(values[-1]) for name, values in waves.items()
              if name.startswith("xdll.") and "#" not in name}
-    missing = [node for node in ["xdll.x0", "xdll.xpfd.en", *BIAS_NODES[:2]] if node not in state]
+    missing = [node for node in ["xdll.xline.x0", "xdll.xpfd.en", *BIAS_NODES[:2]] if node not in state]
     if missing:
         raise SimulationError("the locked DLL state lacks " + ", ".join(missing))
     state.update(vctrl=vctrl, vbn=float(waves["vbn"][-1]), vbp=float(waves["vbp"][-1]))
