@@ -8,10 +8,11 @@ BUILD    := build
 RTL      := rtl/window_ctrl.sv rtl/gray_counter.sv rtl/pixel_logic.sv
 HARNESS  := benches/cosim/tdc_harness.sv
 PIXELS   := 13 3
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim logic test unit signoff conversion tdc_full clean
+.PHONY: all cosim layout logic test unit signoff conversion tdc_full clean
 
-all: cosim
+all: cosim layout
 
 # ------------------------------------------------------------------
 # Co-simulated logic, one image per pixel count
@@ -22,6 +23,20 @@ cosim: $(foreach n,$(PIXELS),$(BUILD)/cosim/tdc_harness_$(n).vvp)
 $(BUILD)/cosim/tdc_harness_%.vvp: $(RTL) $(HARNESS)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s tdc_harness -P tdc_harness.NPIX=$* -o $@ $(RTL) $(HARNESS)
+
+# ------------------------------------------------------------------
+# Drawn fine line (Magic, kit device generators)
+# ------------------------------------------------------------------
+
+layout: $(BUILD)/layout/fine_line.gds
+
+# Magic exits 0 after a script error, so an old GDS is removed first and a
+# missing one fails the target.
+$(BUILD)/layout/fine_line.gds: layout/fine_line.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	FINE_LINE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/fine_line.tcl </dev/null
+	test -s $@
 
 # ------------------------------------------------------------------
 # Logic testbench (Icarus)
@@ -45,6 +60,7 @@ unit: logic
 
 signoff: all
 	signoff run signoff/cestdc.toml
+	signoff run signoff/fine_line.toml
 
 test: all unit signoff
 

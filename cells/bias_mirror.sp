@@ -21,35 +21,41 @@ XCB   PBIAS VDD   cap_cmim w=10u l=10u
 * ------------------------------------------------------------------
 * Control voltage to current
 * ------------------------------------------------------------------
-* A long, narrow device with light degeneration, so the current rises faster
-* than VCTRL and the fast end of the range reaches well past the lock point.
-* VCTRL locks near 0.57 V at typical and 0.42 V at ff_hot, just above the
-* buffer's floor.
-XMV   pg    VCTRL vs    VSS sg13_lv_nmos w=0.80u l=2.50u as=0.232p ad=0.232p ps=2.18u pd=2.18u
-XRV   vs    VSS   VSS   rhigh w=0.5u l=12u
+* A thick-oxide device, wide so that it runs in weak inversion at the lock
+* point. Its threshold keeps the ff lock points above 0.3 V (0.45 V at
+* ff_hot) while ss_cold still locks at 0.72 V, and weak inversion gives
+* nearly the same gain at every corner. The 5.8 kohm only limits the current
+* with VCTRL on VDD.
+XMV   pg    VCTRL vs    VSS sg13_hv_nmos w=12.00u l=0.50u ng=2
+XRV   vs    VSS   VSS   rhigh w=0.5u l=2.0u
 
-* floor current, 0.15 of an NMOS unit, keeps the line running at VCTRL = 0
-XMF   pg    IREF  VSS   VSS sg13_lv_nmos w=0.15u l=4.00u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* floor current, 0.075 of an NMOS unit, keeps the line running at VCTRL = 0
+* and slower than 1.4 periods at the ff corners
+XMF   pg    IREF  VSS   VSS sg13_lv_nmos w=0.15u l=8.00u
 
 * current reference of the legs, a third of each leg
-XMG1  pg    pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMG2  ng    pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMG3  ng    ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
+* The mirrors carry 0.8 to 2.5 uA at the lock points. Long and narrow, they
+* stay out of weak inversion, where drain-induced barrier lowering made the
+* PMOS leg twice the NMOS leg at ff_hot with 8/0.5 um devices.
+XMG1  pg    pg    VDD   VDD sg13_lv_pmos w=4.00u l=2.00u
+XMG2  ng    pg    VDD   VDD sg13_lv_pmos w=4.00u l=2.00u
+XMG3  ng    ng    VSS   VSS sg13_lv_nmos w=1.00u l=2.00u
 
 * ------------------------------------------------------------------
 * Replica legs, inside the loop
 * ------------------------------------------------------------------
-* Each diode has the line's starving length and a quarter of its width, so a
-* line stage carries four times the leg current, twelve times the reference.
-* The copies are wide for a low saturation voltage.
-XMRC1 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMRC2 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMRC3 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMRN  VBN_R VBN_R VSS   VSS sg13_lv_nmos w=0.25u l=0.18u as=0.0725p ad=0.0725p ps=1.08u pd=1.08u
-XMRD1 VBP_R ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMRD2 VBP_R ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMRD3 VBP_R ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMRP  VBP_R VBP_R VDD   VDD sg13_lv_pmos w=0.315u l=0.15u as=0.0914p ad=0.0914p ps=1.21u pd=1.21u
+* Each diode has the line's starving length and an eighth of its width, so
+* a stage carries eight times the leg current, 24 times the reference. The
+* NMOS diode is narrower still (0.30 against 0.40 um), which brings the
+* falling stage delay within 4.2% of the rising one at every corner.
+XMRC1 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=2.00u
+XMRC2 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=2.00u
+XMRC3 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=2.00u
+XMRN  VBN_R VBN_R VSS   VSS sg13_lv_nmos w=0.30u l=0.18u
+XMRD1 VBP_R ng    VSS   VSS sg13_lv_nmos w=1.00u l=2.00u
+XMRD2 VBP_R ng    VSS   VSS sg13_lv_nmos w=1.00u l=2.00u
+XMRD3 VBP_R ng    VSS   VSS sg13_lv_nmos w=1.00u l=2.00u
+XMRP  VBP_R VBP_R VDD   VDD sg13_lv_pmos w=0.50u l=0.15u
 
 * ------------------------------------------------------------------
 * Array legs, outside the loop, drawn as the replica legs
@@ -57,10 +63,10 @@ XMRP  VBP_R VBP_R VDD   VDD sg13_lv_pmos w=0.315u l=0.15u as=0.0914p ad=0.0914p 
 XMAC1 VBN   pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
 XMAC2 VBN   pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
 XMAC3 VBN   pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMAN  VBN   VBN   VSS   VSS sg13_lv_nmos w=0.25u l=0.18u as=0.0725p ad=0.0725p ps=1.08u pd=1.08u
+XMAN  VBN   VBN   VSS   VSS sg13_lv_nmos w=0.80u l=0.18u
 XMAD1 VBP   ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
 XMAD2 VBP   ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
 XMAD3 VBP   ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMAP  VBP   VBP   VDD   VDD sg13_lv_pmos w=0.315u l=0.15u as=0.0914p ad=0.0914p ps=1.21u pd=1.21u
+XMAP  VBP   VBP   VDD   VDD sg13_lv_pmos w=1.00u l=0.15u
 
 .ends bias_mirror
