@@ -91,7 +91,10 @@ while step < 9
     let vtry = vsup - 0.3
   end
   if step > 1
-    let vtry = vlast - speed_last*(vlast - vprev)/(speed_last - speed_prev)
+    let vtry = (vlow + vhigh)/2
+    if abs(speed_last - speed_prev) > 1e-3/period
+      let vtry = vlast - speed_last*(vlast - vprev)/(speed_last - speed_prev)
+    end
     if vtry <= vlow or vtry >= vhigh
       let vtry = (vlow + vhigh)/2
     end

@@ -12,7 +12,7 @@
 .csparam vsup   = {vdd}
 .csparam period = 2n
 .csparam icp    = 10u
-.csparam cloop  = 0.6p
+.csparam cloop  = 1.0p
 
 * ------------------------------------------------------------------
 * Supplies and bias

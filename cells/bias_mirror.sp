@@ -34,39 +34,40 @@ XRV   vs    VSS   VSS   rhigh w=0.5u l=2.0u
 XMF   pg    IREF  VSS   VSS sg13_lv_nmos w=0.15u l=8.00u
 
 * current reference of the legs, a third of each leg
-* The mirrors carry 0.8 to 2.5 uA at the lock points. Long and narrow, they
-* stay out of weak inversion, where drain-induced barrier lowering made the
-* PMOS leg twice the NMOS leg at ff_hot with 8/0.5 um devices.
-XMG1  pg    pg    VDD   VDD sg13_lv_pmos w=4.00u l=2.00u
-XMG2  ng    pg    VDD   VDD sg13_lv_pmos w=4.00u l=2.00u
-XMG3  ng    ng    VSS   VSS sg13_lv_nmos w=1.00u l=2.00u
+* The mirrors carry 0.8 to 2.5 uA at the lock points. Narrow, they stay out
+* of weak inversion, where drain-induced barrier lowering made the PMOS leg
+* twice the NMOS leg at ff_hot with 8/0.5 um devices. Short, their gate
+* capacitance keeps the pg and ng poles well above the loop's bandwidth.
+XMG1  pg    pg    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u
+XMG2  ng    pg    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u
+XMG3  ng    ng    VSS   VSS sg13_lv_nmos w=0.30u l=0.50u
 
 * ------------------------------------------------------------------
 * Replica legs, inside the loop
 * ------------------------------------------------------------------
 * Each diode has the line's starving length and an eighth of its width, so
 * a stage carries eight times the leg current, 24 times the reference. The
-* NMOS diode is narrower still (0.30 against 0.40 um), which brings the
-* falling stage delay within 4.2% of the rising one at every corner.
-XMRC1 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=2.00u
-XMRC2 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=2.00u
-XMRC3 VBN_R pg    VDD   VDD sg13_lv_pmos w=4.00u l=2.00u
-XMRN  VBN_R VBN_R VSS   VSS sg13_lv_nmos w=0.30u l=0.18u
-XMRD1 VBP_R ng    VSS   VSS sg13_lv_nmos w=1.00u l=2.00u
-XMRD2 VBP_R ng    VSS   VSS sg13_lv_nmos w=1.00u l=2.00u
-XMRD3 VBP_R ng    VSS   VSS sg13_lv_nmos w=1.00u l=2.00u
+* NMOS diode is narrower still (0.28 against 0.40 um), which brings the
+* falling stage delay within 4.7% of the rising one at every corner.
+XMRC1 VBN_R pg    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u
+XMRC2 VBN_R pg    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u
+XMRC3 VBN_R pg    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u
+XMRN  VBN_R VBN_R VSS   VSS sg13_lv_nmos w=0.28u l=0.18u
+XMRD1 VBP_R ng    VSS   VSS sg13_lv_nmos w=0.30u l=0.50u
+XMRD2 VBP_R ng    VSS   VSS sg13_lv_nmos w=0.30u l=0.50u
+XMRD3 VBP_R ng    VSS   VSS sg13_lv_nmos w=0.30u l=0.50u
 XMRP  VBP_R VBP_R VDD   VDD sg13_lv_pmos w=0.50u l=0.15u
 
 * ------------------------------------------------------------------
 * Array legs, outside the loop, drawn as the replica legs
 * ------------------------------------------------------------------
-XMAC1 VBN   pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMAC2 VBN   pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMAC3 VBN   pg    VDD   VDD sg13_lv_pmos w=4.00u l=0.50u as=1.160p ad=1.160p ps=8.58u pd=8.58u
-XMAN  VBN   VBN   VSS   VSS sg13_lv_nmos w=0.80u l=0.18u
-XMAD1 VBP   ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMAD2 VBP   ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMAD3 VBP   ng    VSS   VSS sg13_lv_nmos w=2.00u l=0.50u as=0.580p ad=0.580p ps=4.58u pd=4.58u
-XMAP  VBP   VBP   VDD   VDD sg13_lv_pmos w=1.00u l=0.15u
+XMAC1 VBN   pg    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u
+XMAC2 VBN   pg    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u
+XMAC3 VBN   pg    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u
+XMAN  VBN   VBN   VSS   VSS sg13_lv_nmos w=0.28u l=0.18u
+XMAD1 VBP   ng    VSS   VSS sg13_lv_nmos w=0.30u l=0.50u
+XMAD2 VBP   ng    VSS   VSS sg13_lv_nmos w=0.30u l=0.50u
+XMAD3 VBP   ng    VSS   VSS sg13_lv_nmos w=0.30u l=0.50u
+XMAP  VBP   VBP   VDD   VDD sg13_lv_pmos w=0.50u l=0.15u
 
 .ends bias_mirror

@@ -4,8 +4,8 @@
 
 .subckt loop_filter RST VCTRL VDD VSS
 
-* loop capacitor, 0.6 pF
-XCL   VCTRL VSS   cap_cmim w=20.0u l=20.0u
+* loop capacitor, 1.0 pF, for a loop gain of 0.12 to 0.29 a cycle
+XCL   VCTRL VSS   cap_cmim w=25.7u l=25.7u
 
 * reset drive
 XMIP  rstb  RST   VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u

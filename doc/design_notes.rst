@@ -196,6 +196,64 @@ ends, and the line has by then run to its end. STROBE is now set by EN and CLKW 
 strobe gate until CLR, so the latches stay closed until the code is loaded, and STROBE is the
 DONE flag as well.
 
+2.11 The line's fastest setting was 0.94 of a period at ss_cold
+----------------------------------------------------------------
+
+With its starving gates held 0.1 V inside the rails at ss_cold, the lean stage (pair
+0.60 um / 0.36 um, starving 1.26 um / 1.0 um) ran 119 ps a stage, so sixteen stages took 0.94
+of a period against at most 0.7. Stages of other sizes were run on the same fixture (starving
+gates 0.1 V inside the rails, scratch decks of the line_delay bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Pair, starving PMOS and NMOS (um)
+     - stage, ss_cold
+     - edge charge, ss_cold
+     - stage, tt
+   * - 0.60/0.36, 1.26/1.0
+     - 119 ps
+     - 102 fC
+     - 73 ps
+   * - 0.60/0.36, 5.0/4.0
+     - 90 ps
+     - 103 fC
+     - not run
+   * - 0.90/0.54, 5.0/4.0
+     - 79 ps
+     - 117 fC
+     - 50 ps
+   * - 1.2/0.72, 5.0/4.0
+     - 75 ps
+     - 131 fC
+     - 48 ps
+   * - 0.90/0.54, 4.0/3.2 (drawn)
+     - 82 ps
+     - 117 fC
+     - 52 ps
+
+The starving devices' drains barely swing, so their width costs no edge charge, while the pair's
+width does. The drawn stage has 0.9 um / 0.54 um in the pair and 4.0 um / 3.2 um starving
+devices, 0.66 of a period at ss_cold. Its starving gates have four times the area, which the
+array legs must feed.
+
+2.12 The drawn line's wiring
+----------------------------
+
+The first drawing contacted the starving gates in the channel beside the stage-node track, and
+extraction gave 2.26 fF on a stage node, 0.48 fF of it to VBN and VBP. The gates are now joined
+by poly at their outer end and contacted there, which gives 1.93 fF. The latch's STB track ran
+on metal 1 under node A across the cell, so 1.02 fF of A's 2.89 fF was to STB. STB now runs on
+metal 3. Stage nodes X0, X5 and X16 agree within 0.002 fF, and REF and FB both carry 0.37 fF
+(fine_line extraction by signoff).
+
+The drawn line switches 187 fC an edge at tt against 132 fC for the schematic, since each of the
+nineteen cells carries wiring on its stage node (1.9 fF), latch nodes (A 2.6 fF, Q 1.6 fF, IN_N
+1.5 fF, IP 1.1 fF), tap and starving drains (line_delay at tt). The replica toggles all of them
+every period, so dll_lock draws 272 uA at tt with the drawn line and 217 uA with the schematic,
+and the 250 uA row is missed.
+
 
 3 Front end, clock gate and logic
 =================================
@@ -391,3 +449,80 @@ line pulled up with less current than it pulled down. Both are now a quarter (0.
 Scratch runs of the DLL before the mirror change locked at ff_hot with VCTRL at 0.29 V, below
 the range of the pump and its buffer, and the replica error stayed at -1.58%. With the mirror of
 5.1 ff_hot locks at 0.42 V, in 59 cycles, with 0.75% error.
+
+5.4 The V-to-I could not span the corners
+-----------------------------------------
+
+The line's range must reach from 0.7 of a period at ss_cold, with VCTRL on VDD, to 1.4 periods
+at the ff corners with VCTRL on VSS, while every lock point stays 0.3 V inside the rails. The
+threshold of the V-to-I device moves by about 0.25 V between ss_cold and ff_hot, so a plain
+thin-oxide device either starved ss_cold or ran the ff corners too fast at 0.3 V. The candidates
+were run in the line_range bench on the drawn line, with leg diodes an eighth of the starving
+devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - V-to-I
+     - min, ss_cold
+     - max, ff_cold
+     - lock, ss_cold
+     - lock, ff_hot
+   * - thin 4/1 um, 23 kohm, quarter diodes
+     - 0.81
+     - 0.86
+     - not run
+     - not run
+   * - thin 1/1.5 um, 2.9 kohm
+     - 0.67
+     - 0.73
+     - not run
+     - below 0.3 V
+   * - thick 4/0.5 um, 10 kohm
+     - 0.68
+     - 1.46
+     - 0.77 V
+     - 0.47 V
+   * - thick 12/0.5 um, 5.8 kohm (drawn)
+     - 0.66
+     - 3.03
+     - 0.72 V
+     - 0.45 V
+
+The thick-oxide device runs in weak inversion at every lock point, so its gain varies less than
+2.5 to 1 over the corners (line_range: Kd 12 to 28 ns/V). The loop capacitor went from 0.2 to
+0.6 pF to keep Icp*Kd/C between 0.2 and 0.47.
+
+5.5 Weak-inversion mirrors made the PMOS leg twice the NMOS leg
+---------------------------------------------------------------
+
+With 8 um / 0.5 um mirror devices the lock point at ff_hot left the NMOS reference diode at
+0.14 V, in weak inversion, where drain-induced barrier lowering made each copy with a larger
+drain voltage carry more. The PMOS leg, two mirrors deep, carried 4.0 uA against 2.4 uA in the
+NMOS leg (operating point at VCTRL = 0.42 V), and the falling stage delay was 15.7% longer than
+the rising one. Mirrors of 4 um / 2 um (PMOS) and 1 um / 2 um (NMOS) stay in strong inversion
+at every lock point, and with the NMOS diode at 0.30 um against the 0.40 um of an exact eighth,
+rise against fall was -1.8% (tt) to -4.2% (ff_hot).
+
+5.7 Long mirrors made the loop ring
+-----------------------------------
+
+With those long mirrors the gate capacitance on pg and ng put two poles near 20 to 50 MHz,
+inside the loop's bandwidth, and dll_lock at tt rang at about 15 MHz with a 5% replica error
+and no lock in 256 cycles. The same run with 1 um / 1 um mirrors rang at 2.7%. The mirrors are
+now 0.5 um / 0.5 um (PMOS) and 0.3 um / 0.5 um (NMOS), whose poles scale as 1/L squared, and the
+loop capacitor is 1.0 pF, for a loop gain of 0.12 (ss_hot) to 0.28 (ff_cold) a cycle. The NMOS
+diode went to 0.28 um to keep ff_hot within 5%. A scratch dll_lock with the array legs drawn as
+plain copies then locked in 75 cycles with 0.20% error at tt, 71 cycles with 0.06% at ss_cold and
+86 cycles with 0.05% at ff_cold. Rise against fall is -2.0% (tt) to -4.6% (ff_hot) (line_delay).
+
+
+5.6 A VCTRL detector could not trip above the lock range
+--------------------------------------------------------
+
+The narrow mirrors stop about 0.25 V short of the rails with VCTRL on VDD. A clamp that pulls the
+replica biases to their rails was tried, driven by an inverter on VCTRL with a strong PMOS and a
+weak NMOS. At ss_cold that inverter tripped near 0.57 V, below the lock point, because its
+threshold cannot rise above VDD less the PMOS threshold, and the lock search found the clamp's
+edge. The clamp was removed. The line's minimum delay at ss_cold is 0.66 of a period without it.

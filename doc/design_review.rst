@@ -176,9 +176,12 @@ are listed in ``signoff/pending``.
    * - L3
      - With VCTRL at VDD at ss_cold the V-to-I sat at its ceiling and the replica ran 22% slow.
      - blocking
-     - A long, lightly degenerated V-to-I whose current rises faster than VCTRL. The line's
-       own fastest setting at ss_cold is still open.
-     - dll_lock at every corner; the line range bench is open (``line_range``)
+     - A wider stage (0.66 of a period at ss_cold with its gates 0.1 V inside the rails) and a
+       thick-oxide V-to-I in weak inversion, whose threshold keeps every lock point 0.36 V or
+       more inside the rails. The gates stop 0.15 to 0.45 V short of the rails with VCTRL on
+       VDD (design note 5.6).
+     - line_range rows (minimum and maximum delay, control margin, loop gain) at every corner;
+       dll_lock at every corner
    * - L4
      - Array and replica diodes of minimum size gave 10 to 16% sigma between them.
      - blocking
@@ -187,9 +190,10 @@ are listed in ``signoff/pending``.
    * - L5
      - The NMOS and PMOS leg ratios differed (1:5 and 1:4.2).
      - margin
-     - Both diodes are now a quarter of the line's starving devices. Line benches biased from
-       the mirror at their own corner are open.
-     - line_delay at the fixture; the rise-against-fall row is open (``rise_fall``)
+     - Equal copy ratios, leg diodes an eighth of the starving devices (the NMOS one 0.30 um
+       against 0.40 um), and long mirrors out of weak inversion. line_delay and line_mismatch
+       lock their own line to one period through the bias mirror at their own corner.
+     - ``rise_fall``, a project row of at most 5% at every corner
    * - L6
      - The array clock load was half what the pixels present.
      - margin

@@ -8,14 +8,19 @@ from cestdc import design
 from cestdc.benches import wholechip
 from cestdc.benches.wholechip import Photon, Window
 
-NEAR_EDGE = 10e-12
+NEAR_EDGE     = 10e-12
+BURST_PERIODS = 4
 
 
 def starts():
-    """Ten starts over every fine phase and six coarse periods, two beside a code boundary."""
+    """Ten starts over every fine phase, three to a period in the first two, two beside a code boundary.
+
+    Three pixels converting in one period load the array biases with their
+    starving transitions together, as a burst of photons does.
+    """
     photons = []
     for j in range(10):
-        coarse = j % 7
+        coarse = j % BURST_PERIODS
         fine = (1.6 * j + 0.5) * design.LSB
         photons.append(Photon(f"start{j}", design.T_LAT + coarse * design.PERIOD + fine))
     for label, side in (("before_edge", -NEAR_EDGE), ("after_edge", NEAR_EDGE)):
