@@ -390,6 +390,28 @@ past the last sample and the bench stopped with "integration interval lies outsi
 waveform". The bench now checks that the run ends within 1 ps of the requested stop and takes
 its last point as the stop time.
 
+4.8 A fixture bias hid the line's own lock point
+------------------------------------------------
+
+line_delay and line_mismatch biased the line from two diodes and a fixed 41 uA, tuned once at
+tt, so every other corner and every change of the stage measured a line that was not at 125 ps
+(64 ps a stage once the stage was widened). Both now run one deck that locks its own line to one
+period through the bias mirror. A bisection over VCTRL needed 13 transient runs; secant steps on
+the line's speed (1/delay), kept inside a bracket, reach 125.0 ps in nine runs of 5 ns, about
+50 s a run at tt. The search measures stage 16 in runs where it may not switch yet, so the
+bench lists that measure in may_fail.
+
+4.9 The whole-circuit benches ran out of time in CI
+---------------------------------------------------
+
+In the clean-clone run at commit e24fc2a, conversion at every corner and tdc_full did not finish
+within their 45 minutes. Thirteen other simulations shared the eight cores with them for most of
+that run, and the pixel now carries the drawn line's extracted capacitances and a nineteenth
+line cell. Run alone at tt, with five other whole-circuit runs on the eight cores, a conversion
+run needs more than 30 CPU minutes, against 26 before the line was drawn and a budget of 15, so
+the two benches now have 90 minutes before signoff stops them. Their CPU time is still over the
+plan's budget.
+
 
 5 Delay-locked loop
 ===================

@@ -25,39 +25,42 @@ The periphery serves an array of 32 x 32 pixels.
 Each line cell holds a current-starved inverter, a tap inverter and a 12-transistor sense latch
 whose input is a clocked inverter, so the line node drives two gates and the latch trips at an
 inverter's threshold. The latches stay open while the edge runs and close on the strobed CLKW
-edge. STROBE is held until CLR and is the pixel's DONE flag. A line cell has 18 transistors and a
-pixel 355.
+edge. STROBE is held until CLR and is the pixel's DONE flag. The fine line is drawn as one row of
+nineteen identical cells (left dummy, lead-in, sixteen stages, end dummy), 110.7 um by 9.6 um,
+and every bench simulates its extracted netlist, the DLL's replica included. A line cell has 18
+transistors and a pixel 373.
+
+![drawn fine line](doc/fine_line.png)
 
 ## 2 Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the bench that made
-it. Each was run with `signoff sim signoff/cestdc.toml BENCH --corner CORNER`, which repeats it.
-The rows of the specification that are not met or not measured yet are listed, with their
-reasons, in `signoff/pending`, which CI prints.
+The fine line is extracted from its drawing in every figure below, and every other block is
+simulated from its schematic. The figures come from a clean-clone `.ci/run` at commit e24fc2a
+unless the bench column says otherwise, and each can be repeated with
+`signoff sim signoff/cestdc.toml BENCH --corner CORNER`. The rows of the specification that are
+not met or not measured are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 | row or figure | specification | result | bench |
 |---|---|---|---|
-| DLL lock time | at most 200 cycles | 44 (tt), 54 (ff_cold), 59 (ff_hot); no lock within 256 cycles at ss_hot and ss_cold | dll_lock |
-| replica delay error | at most 1.5% | 0.02% (tt), 0.41% (ff_cold), 0.75% (ff_hot), 6.9% (ss_hot), 9.3% (ss_cold) | dll_lock |
-| DLL current at tt | at most 250 uA, designed to 225 uA | 229.4 uA | dll_lock, tt |
-| array bias ready time, 0.2% on 50 pF | stated, no window before it | 3.3 us (tt), extrapolated from the run | dll_lock, tt |
+| DLL lock time | at most 200 cycles | 75 (tt), 89 (ss_hot), 71 (ss_cold), 86 (ff_cold), 103 (ff_hot) | dll_lock |
+| replica delay error | at most 1.5% | 0.20% (tt), 0.17% (ss_hot), 0.06% (ss_cold), 0.05% (ff_cold), 0.49% (ff_hot) | dll_lock |
+| DLL current at tt | at most 250 uA, designed to 225 uA | 265.4 uA, not met (design note 2.12) | dll_lock, tt |
 | replica buffer phase margin | at least 60 deg | 73.7 to 82.8 deg over the five corners | buffer_ac |
-| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at tt, ss_hot, ff_cold and ff_hot, one STROBE per window; no lock point at ss_cold | conversion |
-| code error, full window | at most 1 LSB | 0 LSB at three starts (codes 50, 504, 1021) | tdc_full, tt |
-| pixel analog current at 1 M conversions/s | at most 2 uA | 0.53 uA (532 fC a conversion, 2.2 nA idle) | tdc_full, tt |
-| VCTRL excursion from the lock point during a run | | 2.0 mV (tt), 4.4 mV (ff_cold), 6.7 mV (ff_hot), 148 mV (ss_hot) | conversion |
-| stage mismatch sigma | at most 5% of an LSB | 3.74% (mean of 30 fixed-seed samples) | line_mismatch, tt |
-| latch decision, rising against falling node | within 12 ps (project row) | -5.9 (tt), 6.2 (ss_hot), -1.8 (ss_cold, at 130 ps a stage), -3.6 (ff_cold), 4.0 ps (ff_hot) | latch_decision |
-| stage delay at the fixture bias (41 uA) | | 126.5 ps, rise against fall 1.9%, 119 fC a photon edge | line_delay, tt |
-| photon to HIT, dead time, front-end charge | | 60 ps, 13.6 ns, 72 fC | front_end, tt |
-| clock insertion delay, CLK to CLKW | array offset, given per corner | 259 ps (tt) | clock_insertion |
+| line delay, VCTRL on VDD (project row) | at most 0.7 periods | 0.41 (tt), 0.66 (ss_hot and ss_cold), 0.28 and 0.29 (ff) | line_range |
+| line delay, VCTRL on VSS (project row) | at least 1.4 periods | 2.7 (ff_cold) to 4.1 (ss_cold) | line_range |
+| lock point of VCTRL, distance from the nearer rail (project row) | at least 0.3 V | 0.36 V (ss_cold, lock at 0.72 V) to 0.58 V (tt) | line_range |
+| loop gain a cycle, Icp*Kd/C (project row) | 0.03 to 0.5 | 0.12 (ss_hot) to 0.28 (ff_cold) | line_range |
+| rise against fall, line locked through the mirror (project row) | within 5% | -1.5% to -4.6% (ff_hot) | line_delay |
+| stage mismatch sigma | at most 5% of an LSB | 3.57% (mean of 30 fixed-seed samples) | line_mismatch, tt |
+| latch decision, rising against falling node (project row) | within 12 ps | -22.8 (ff_hot) to -32.4 ps (ss_cold), not met | latch_decision |
+| code error, 8-count window, full window, pixel current | at most 1 LSB, 1 LSB, 2 uA | not measured: conversion and tdc_full did not finish within their 45 minutes in that run | conversion, tdc_full |
 | DNL, INL, jitter, model agreement | model rows | the model is not built yet | |
 | logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
-At ss_hot the line reaches one period only with VCTRL at 1.06 V, and at ss_cold its fastest
-setting is 1.03 periods, so the DLL cannot lock at either corner. The loop drives VCTRL up to
-where the pump and buffer lose their headroom. The conversion bench finds no lock point at
-ss_cold, and at ss_hot its VCTRL falls away from the lock point during the run.
+The drawn line switches 187 fC an edge at tt (line_delay), and the replica toggles it every
+period, which puts the DLL over its current row. The array legs are still plain copies of the
+replica legs, and dll_lock prints their current 40% away from the replica's at tt after 520 ns
+on a 50 pF load, so the array legs of their own are still open.
 
 ## 3 Ports
 
@@ -116,29 +119,36 @@ taken while six runs shared the machine.
 
 | bench | what runs | CPU at tt |
 |---|---|---|
-| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 5.5 min |
+| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 8.2 min |
 | buffer_ac | replica buffer, loop broken at its output, four control voltages | 10 s |
-| line_delay | lead-in and fine line at the fixture bias | 10 s |
-| line_mismatch | the same, one fixed-seed mismatch sample | 10 s a sample |
-| latch_decision | real bias mirror, lead-in and six line cells, bisection of two strobe times | 1 min |
+| line_range | bias mirror and replica line, VCTRL on each rail, lock-point search and gain | 1 min |
+| line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 50 s |
+| line_mismatch | the same deck, one fixed-seed mismatch sample | 50 s a sample |
+| latch_decision | real bias mirror and line cells, bisection of two strobe times | 2 min |
 | front_end | SPAD model, front end and lead-in | 3 s |
 | clock_insertion | clock gate on the 5 pF array clock load | 1 s |
-| conversion | lock point, then 13 pixels in one 8-count window | 26 min |
-| tdc_full | lock point, then 3 pixels in one 64-count window | 26 min |
+| conversion | lock point, then 13 pixels in one 8-count window | over 40 min (design note 4.9) |
+| tdc_full | lock point, then 3 pixels in one 64-count window | over 40 min (design note 4.9) |
 
-A whole `signoff run` on a clean clone took 34 minutes on 8 cores (179 CPU minutes), with
-conversion at five corners, tdc_full, dll_lock at five corners, 30 line_mismatch samples and
-the planted fault.
+These CPU times were taken from single runs while other runs shared the machine. The times at
+ss_cold and the CPU time of a whole sign-off run on an unshared machine are not measured yet.
+The clean-clone run at commit e24fc2a took 59 minutes on 8 cores (134 CPU minutes), with
+thirteen other simulations on the same cores for most of it, and ended in SIGNOFF FAIL because
+tdc_full ran out of its 45 minutes. The drawn fine line has a configuration of its own,
+`signoff/fine_line.toml`, which judges the extracted line's stage mismatch over 30 fixed seeds
+(2.96%, a separate run) and its DRC, LVS and layout fault.
 
 The Python measurements have pytest tests in `tests/`, and the logic has a self-checking Icarus
 testbench, run with
 `iverilog -g2012 -s logic_tb -o build/logic/logic_tb.vvp benches/logic/logic_tb.sv rtl/*.sv && vvp -n build/logic/logic_tb.vvp`.
 The planted fault `tests/faults/replica_buffer_cap.patch` shrinks the replica buffer's output
-capacitor and must fail the phase-margin row.
+capacitor and must fail the phase-margin row, and `tests/faults/fine_line_strobe_short.patch`
+draws the strobe line one stage short and must fail LVS.
 
 ## 7 Tools
 
-The project needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog
+The project needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Magic (which draws the
+fine line from the kit's device generators, `make layout`), KLayout and Netgen, Icarus Verilog
 (co-simulated through ngspice's d_cosim), Python 3 with numpy, scipy, matplotlib and pytest, and
 `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is
 signed off. Rows and parts that are not met or not built yet are listed in `signoff/pending`.
