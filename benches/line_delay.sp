@@ -4,6 +4,8 @@
 * line_delay.sp   stage delays of the fine line at its lock point
 * ------------------------------------------------------------------
 
+.include $ROOT/cells/bias_mirror.sp
+
 .param vctrl = 0.6
 
 * constants of the control loop
