@@ -53,7 +53,9 @@ not met or not measured are listed, with their reasons, in `signoff/pending`, wh
 | rise against fall, line locked through the mirror (project row) | within 5% | -1.5% to -4.6% (ff_hot) | line_delay |
 | stage mismatch sigma | at most 5% of an LSB | 3.57% (mean of 30 fixed-seed samples) | line_mismatch, tt |
 | latch decision, rising against falling node (project row) | within 12 ps | -22.8 (ff_hot) to -32.4 ps (ss_cold), not met | latch_decision |
-| code error, 8-count window, full window, pixel current | at most 1 LSB, 1 LSB, 2 uA | not measured: conversion and tdc_full did not finish within their 45 minutes in that run | conversion, tdc_full |
+| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at tt, ss_hot and ff_hot, one STROBE per window, stale start invalid; ss_cold and ff_cold not finished in these runs | conversion, single runs after the CI run |
+| code error, full window | at most 1 LSB | 1 LSB at three starts (codes 51, 504, 1022) | tdc_full, tt, single run |
+| pixel analog current at 1 M conversions/s | at most 2 uA | 0.66 uA (658 fC a conversion, 2.6 nA idle), VCTRL drift 2.3 mV | tdc_full, tt, single run |
 | DNL, INL, jitter, model agreement | model rows | the model is not built yet | |
 | logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
@@ -127,8 +129,8 @@ taken while six runs shared the machine.
 | latch_decision | real bias mirror and line cells, bisection of two strobe times | 2 min |
 | front_end | SPAD model, front end and lead-in | 3 s |
 | clock_insertion | clock gate on the 5 pF array clock load | 1 s |
-| conversion | lock point, then 13 pixels in one 8-count window | over 40 min (design note 4.9) |
-| tdc_full | lock point, then 3 pixels in one 64-count window | over 40 min (design note 4.9) |
+| conversion | lock point, then 13 pixels in one 8-count window | 25 to 40 min (design note 4.9) |
+| tdc_full | lock point, then 3 pixels in one 64-count window | 25 to 40 min (design note 4.9) |
 
 These CPU times were taken from single runs while other runs shared the machine. The times at
 ss_cold and the CPU time of a whole sign-off run on an unshared machine are not measured yet.
