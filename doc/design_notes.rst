@@ -411,7 +411,8 @@ within their 45 minutes. Thirteen other simulations shared the eight cores with 
 that run, and the pixel now carries the drawn line's extracted capacitances and a nineteenth
 line cell. Run alone at tt, with five other whole-circuit runs on the eight cores, a conversion
 run needs more than 30 CPU minutes, against 26 before the line was drawn and a budget of 15, so
-the two benches now have 90 minutes before signoff stops them. Their CPU time is still over the
+the two benches now have 90 minutes before signoff stops them. The conversion run at ss_cold,
+where the loop gain is lowest, was still running after 45 minutes on its own core. Their CPU time is still over the
 plan's budget.
 
 

@@ -53,7 +53,7 @@ not met or not measured are listed, with their reasons, in `signoff/pending`, wh
 | rise against fall, line locked through the mirror (project row) | within 5% | -1.5% to -4.6% (ff_hot) | line_delay |
 | stage mismatch sigma | at most 5% of an LSB | 3.57% (mean of 30 fixed-seed samples) | line_mismatch, tt |
 | latch decision, rising against falling node (project row) | within 12 ps | -22.8 (ff_hot) to -32.4 ps (ss_cold), not met | latch_decision |
-| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at tt, ss_hot and ff_hot, one STROBE per window, stale start invalid; ss_cold and ff_cold not finished in these runs | conversion, single runs after the CI run |
+| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at tt, ss_hot, ff_cold and ff_hot, one STROBE per window, stale start invalid; ss_cold ran past 45 minutes and was stopped | conversion, single runs after the CI run |
 | code error, full window | at most 1 LSB | 1 LSB at three starts (codes 51, 504, 1022) | tdc_full, tt, single run |
 | pixel analog current at 1 M conversions/s | at most 2 uA | 0.66 uA (658 fC a conversion, 2.6 nA idle), VCTRL drift 2.3 mV | tdc_full, tt, single run |
 | DNL, INL, jitter, model agreement | model rows | the model is not built yet | |
