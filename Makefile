@@ -10,7 +10,7 @@ HARNESS  := benches/cosim/tdc_harness.sv
 PIXELS   := 13 3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim layout logic test unit signoff conversion tdc_full clean
+.PHONY: all cosim layout logic test unit signoff conversion tdc_full crossed clean
 
 all: cosim layout
 
@@ -74,3 +74,11 @@ conversion tdc_full: all
 
 clean:
 	rm -rf $(BUILD) spec
+
+# ------------------------------------------------------------------
+# Block benches at the crossed corners, outside sign-off; results in
+# doc/crossed_corners.csv
+# ------------------------------------------------------------------
+
+crossed: all
+	$(PYTHON) -m cestdc.crossed
