@@ -59,15 +59,9 @@ XMRD3 VBP_R ng    VSS   VSS sg13_lv_nmos w=0.30u l=0.50u
 XMRP  VBP_R VBP_R VDD   VDD sg13_lv_pmos w=0.50u l=0.15u
 
 * ------------------------------------------------------------------
-* Array legs, outside the loop, drawn as the replica legs
+* Array legs, outside the loop
 * ------------------------------------------------------------------
-XMAC1 VBN   pg    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u
-XMAC2 VBN   pg    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u
-XMAC3 VBN   pg    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u
-XMAN  VBN   VBN   VSS   VSS sg13_lv_nmos w=0.28u l=0.18u
-XMAD1 VBP   ng    VSS   VSS sg13_lv_nmos w=0.30u l=0.50u
-XMAD2 VBP   ng    VSS   VSS sg13_lv_nmos w=0.30u l=0.50u
-XMAD3 VBP   ng    VSS   VSS sg13_lv_nmos w=0.30u l=0.50u
-XMAP  VBP   VBP   VDD   VDD sg13_lv_pmos w=0.50u l=0.15u
+* servoed copies of VBN_R and VBP_R, which also supply the array's leakage
+XAB   VBN_R VBP_R PBIAS VBN VBP VDD VSS array_bias
 
 .ends bias_mirror

@@ -551,3 +551,53 @@ replica biases to their rails was tried, driven by an inverter on VCTRL with a s
 weak NMOS. At ss_cold that inverter tripped near 0.57 V, below the lock point, because its
 threshold cannot rise above VDD less the PMOS threshold, and the lock search found the clamp's
 edge. The clamp was removed. The line's minimum delay at ss_cold is 0.66 of a period without it.
+
+6 Array bias
+============
+
+The array legs are servos (``cells/array_bias.sp``). Each drives its array node from a leg of its
+own and steers that leg's current with a low-offset amplifier that compares the node with the
+replica's VBN_R or VBP_R, so every pixel's starving gate sits at the replica's gate voltage and
+the servo also supplies the array's gate leakage. The notes below were met on the way.
+
+6.1 A zero on the node pole made stability depend on the array load
+--------------------------------------------------------------------
+
+The first servo placed its Miller zero (600 kohm with 8.4 pF) on the array node pole. It kept 38
+to 66 deg with the array's own gates, but above the zero its gain fell only with the node
+capacitance, so 30% less capacitance left 17 deg at ff_cold and the 50 pF of the DLL bench gave a
+negative margin. The zero resistor was cut to about twice 1/gm of the second stage (48 um of
+rhigh), which only moves the right-half-plane zero out, and the Miller capacitors were raised to
+25 and 33 pF. The servos now cross over at 19 to 56 kHz, below the node pole near 65 kHz, with
+50.7 to 101 deg (array_bias_loop, five corners), and a lighter load adds margin.
+
+6.2 The servos ran out of range at ss_cold under mismatch
+---------------------------------------------------------
+
+Thirty seeds at ss_cold put nine samples outside 0.6%, the worst 22% low on VBN and 2.7% low on
+VBP, while tt passed. The node diode's larger drain voltage alone put the N steering at x = 0.65,
+and samples that needed more than about 0.85 drove the second stage to its rail. Both leg mirrors
+now give 2.5 times the steered current, and the same seeds gave 0.330% sigma with no sample out
+of range.
+
+6.3 A wide single-finger PMOS mirror read 0.87 instead of 2
+-----------------------------------------------------------
+
+With the leg mirror drawn as one 12 um and one 24 um finger, the operating point showed 6.5 uA in
+the diode and 5.7 uA in the output, and the array current was 8% low at tt and 43% low at
+ss_cold. Drawn in 6 um fingers the ratio read 2.05.
+
+6.4 The second stage oscillated without its 1.9 pF
+--------------------------------------------------
+
+With the capacitor on the second stage's output removed, the main loop still read 67 to 80 deg,
+but every transient swung 1 V there near 1 MHz. The capacitor stays. The inner loops are judged
+by 0.2 nA current steps into their nodes, because breaking them at the follower outputs, which
+drive several pF of gate, gave a loop gain that rose again above 1 MHz.
+
+6.5 The servos wind up while reset holds VCTRL on VDD
+-----------------------------------------------------
+
+At the fastest setting the legs cannot follow the replica (VBN 0.65 V against 0.90 V on VBN_R at
+tt), so after release the biases need 36 to 54 us, about as long as from power-up, because the
+crossover sets both. This is left as it is and stated as the array's ready time.
