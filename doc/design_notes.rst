@@ -255,6 +255,116 @@ every period, so dll_lock draws 272 uA at tt with the drawn line and 217 uA with
 and the 250 uA row is missed.
 
 
+2.13 The drawn latch read rising nodes 22 to 32 ps early
+--------------------------------------------------------
+
+On the drawn line the latch_decision bench gave -28.3 ps (tt) to -32.4 ps (ss_cold), while the
+same latch on the schematic line gave +10.6 ps at tt, so the wider stage was not the cause. The
+drawn latch node A carries 2.64 fF of wiring, 0.69 fF of it to STB, and falling STB pulls A
+toward the level that a rising line node gives it. Removing that coupling from the extracted
+netlist moved tt from -28.2 to -17.4 ps, and the rest came from A's weak pull-down through two
+minimum NMOS on the heavier node. The input NMOS was lengthened to 0.17 um, which slows A's
+pull-down and raises the input threshold, the Q inverter's PMOS to 0.14 um, and the strobe
+inverter's NMOS went back to 0.13 um, which shortens the time in which only the NMOS half of
+the input is open. The bench now gives -4.6 ps (tt), 6.7 ps (ss_hot), -4.8 ps (ss_cold),
+-10.3 ps (ff_cold) and 3.0 ps (ff_hot), and the latch presents 1.05 to 1.24 fF to the line
+node. Every length moved ss_hot much more than ff_cold, so ff_cold keeps only 1.7 ps of margin.
+A clock PMOS of 1.6 um also met the row in scratch decks, but it added 1.4 fC a cell, which the
+replica toggles every period. The candidates below were run as scratch copies of latch_decision
+on the extracted line with only the latch sizes changed (rising minus falling decision, ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 10 10 10 10
+
+   * - Latch sizes, changes from 2.7
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - as in 2.7, drawn
+     - -28.2
+     - -31.8
+     - -32.0
+     - -26.2
+     - -22.3
+   * - as in 2.7, A-to-STB coupling removed from the extracted netlist
+     - -17.4
+     - not run
+     - not run
+     - not run
+     - not run
+   * - clock PMOS 1.6 um
+     - 2.5
+     - not run
+     - 10.2
+     - not run
+     - 0.9
+   * - clock NMOS L 0.25 um
+     - -22.0
+     - not run
+     - -24.2
+     - not run
+     - -12.7
+   * - strobe NMOS L 0.13 um
+     - -20.0
+     - not run
+     - -25.0
+     - not run
+     - -10.3
+   * - input NMOS L 0.20 um
+     - -11.3
+     - not run
+     - -6.1
+     - not run
+     - -6.4
+   * - Q PMOS L 0.25 um
+     - not run
+     - not run
+     - -14.5
+     - not run
+     - 7.4
+   * - input NMOS L 0.20 um, strobe NMOS L 0.13 um
+     - -1.0
+     - 18.1
+     - 2.5
+     - -10.1
+     - 6.7
+   * - input NMOS L 0.18 um, strobe NMOS L 0.13 um
+     - -6.2
+     - 8.1
+     - -3.5
+     - -12.5
+     - not run
+   * - as above, Q PMOS L 0.15 um
+     - not run
+     - 15.6
+     - not run
+     - -6.5
+     - not run
+   * - input NMOS L 0.17 um, strobe NMOS L 0.13 um, Q PMOS L 0.16 um
+     - not run
+     - 13.7
+     - not run
+     - -5.0
+     - not run
+   * - input NMOS L 0.17 um, strobe NMOS L 0.13 um, Q PMOS L 0.14 um (drawn)
+     - -4.6
+     - 6.7
+     - -4.8
+     - -10.3
+     - 3.0
+
+2.14 The clocked devices could not grow in the drawn row
+--------------------------------------------------------
+
+A clock PMOS of 0.95 um, moved down to fit, failed pSD.e, Gat.d and Cnt.g1 against the VDD tap,
+and a clock NMOS of L 0.25 um came within 0.15 um of its neighbours against the 0.21 um of
+Act.b. The upper latch rows already sit at minimum spacing, so only lengths that grow away from
+a neighbour fit without rerouting. An input NMOS gate wider than its poly tab left a notch under
+the contact that failed Gat.b, and the tab now spans the whole gate.
+
 3 Front end, clock gate and logic
 =================================
 
@@ -415,6 +525,13 @@ the two benches now have 90 minutes before signoff stops them. The conversion ru
 where the loop gain is lowest, was still running after 45 minutes on its own core. Their CPU time is still over the
 plan's budget.
 
+
+4.10 Resized extracted devices lost their pre_layout flag
+---------------------------------------------------------
+
+A scratch deck that rewrote the extracted latch devices dropped ``pre_layout=0``, so the kit
+added its own parasitic estimate on top of the extracted wiring and the line ran 131 ps a stage
+instead of 125 ps at the same VCTRL. Scratch copies of extracted netlists keep the flag.
 
 5 Delay-locked loop
 ===================

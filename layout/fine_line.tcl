@@ -112,8 +112,8 @@ device MPS  sg13_lv_pmos 2.00 0.15 2  0.82  4.165
 device MN   sg13_lv_nmos 0.54 0.13 1  2.15  2.275
 device MP   sg13_lv_pmos 0.90 0.13 1  2.15  3.615
 
-# latch input pair
-device MIN  sg13_lv_nmos 0.15 0.13 1  3.39  2.395
+# latch input pair, the long NMOS shifted left to keep its drain at IN_N
+device MIN  sg13_lv_nmos 0.15 0.17 1  3.37  2.395
 device MIP  sg13_lv_pmos 0.45 0.13 1  3.39  3.39
 
 # tap inverter
@@ -155,7 +155,7 @@ foreach y [list 2.275 $yx 3.615] {via1 2.405 $y}
 rect m1 2.255 [expr {$yx - 0.08}] [expr {$w - 0.10}] [expr {$yx + 0.08}]
 
 # latch input pair
-rect poly 3.325 2.65 3.455 2.985
+rect poly 3.285 2.65 3.455 2.985
 polycont 3.39 $yx
 rect m1 2.975 0.44  3.235 2.475
 rect m1 3.515 3.235 3.775 5.67
@@ -187,14 +187,14 @@ rect m1 3.525 2.175 3.825 2.495
 # ---- upper tier --------------------------------------------------
 
 device MSP  sg13_lv_pmos 0.30 0.13 1  0.63  7.09
-device MSN  sg13_lv_nmos 0.15 0.30 1  0.63  8.65
+device MSN  sg13_lv_nmos 0.15 0.13 1  0.63  8.65
 device MCP  sg13_lv_pmos 0.80 0.13 1  1.80  6.84
 device MFCN sg13_lv_nmos 0.15 0.13 1  1.80  8.65
 device MFP  sg13_lv_pmos 0.15 0.13 1  2.88  7.09
 device MFN  sg13_lv_nmos 0.15 0.13 1  2.88  8.65
 device MFCP sg13_lv_pmos 0.15 0.13 1  3.96  7.09
 device MCN  sg13_lv_nmos 0.15 0.13 1  3.96  8.65
-device MQP  sg13_lv_pmos 0.15 0.13 1  5.04  7.09
+device MQP  sg13_lv_pmos 0.15 0.14 1  5.045 7.09
 device MQN  sg13_lv_nmos 0.38 0.13 1  5.04  8.69
 
 # gate links across the channel
