@@ -80,7 +80,7 @@ XM8  OUTB inp  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88
 * static phase error.
 .subckt pfd REF FB RST UP UPB DN DNB VDD VSS
 
-* input inverters, the only load on the two taps
+* input inverters, each tap loaded alike
 XM1  refb REF  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XM2  refb REF  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.043p ad=0.043p ps=0.88u pd=0.88u
 XM3  fbb  FB   VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u

@@ -533,6 +533,27 @@ A scratch deck that rewrote the extracted latch devices dropped ``pre_layout=0``
 added its own parasitic estimate on top of the extracted wiring and the line ran 131 ps a stage
 instead of 125 ps at the same VCTRL. Scratch copies of extracted netlists keep the flag.
 
+4.11 Two corners in one output folder
+-------------------------------------
+
+A dll_lock run at ss_cold emptied the folder of a tt run still in progress, and its waveforms
+were lost. Corners that run side by side get their own ``--out`` folder.
+
+4.12 The whole circuit spent over an hour in its operating point at ss_cold
+---------------------------------------------------------------------------
+
+conversion at ss_cold stopped at the 3600 s limit of its ngspice run before the transient began.
+Two causes added up. The clock gate's enable latch and the thirteen idle pixels made the
+operating point fall back to gmin stepping (a DLL with the clock gate needed 157 iterations,
+without it 4), and every iteration cost about 0.7 s because ngspice clears the matrix row of
+each ``.ic`` node against every node of the circuit (21,012 equations, 300 ``.ic`` nodes of the
+DLL state). Thirteen pixels alone took 106 s with gmin stepping and 44 s from a full ``.ic``,
+while a partial ``.ic`` of either half of their nodes took over 5 minutes. Starting with
+``uic`` was tried and failed: VCTRL started 17 mV off, VBN drifted 12 mV and a HIT pulse fired
+at 18 ps. The DLL's locked-state run now carries the clock gate and one idle pixel, and the
+whole circuit starts every pixel and the gate from their nodes in that run, so the operating
+point converges without gmin stepping in a few iterations.
+
 5 Delay-locked loop
 ===================
 
@@ -668,6 +689,32 @@ replica biases to their rails was tried, driven by an inverter on VCTRL with a s
 weak NMOS. At ss_cold that inverter tripped near 0.57 V, below the lock point, because its
 threshold cannot rise above VDD less the PMOS threshold, and the lock search found the clamp's
 edge. The clamp was removed. The line's minimum delay at ss_cold is 0.66 of a period without it.
+
+5.8 The replica line drew 184 uA of the DLL's 266 uA
+----------------------------------------------------
+
+dll_lock drew 265.4 uA at tt against the 250 uA row. A scratch copy of the bench with each block
+on its own supply (loop closed from 0.57 V, currents averaged from 102 to 126 ns) put 183.7 uA in
+the replica line, 37.0 uA in the PFD, 10.3 uA in the pump, 4.6 uA in the buffer, 5.6 uA in the
+clock driver, 5.1 uA in IREF and 19.5 uA in the bias mirror. The line switched both of its edges
+in every period. It is now driven by a divide-by-two (``cells/clock_divider.sp``) whose output
+is high for one period, and each edge of the line has its own PFD and pump. XPFD takes the
+rising REF edge against the falling FB edge, and XPFDN the falling REF edge against the rising
+FB edge, each through one inverter on the other tap. The REF tap's duty error (-28 to +28 ps
+over the corners) and that inverter's delay (29 to 64 ps) enter the two comparisons with
+opposite signs and cancel over a pair of periods, and the loop still makes one comparison a
+clock cycle. The scratch breakdown then gave 92.6 uA in the line and 195.3 uA in all. What is
+left of the duty error is that the two pumps alternate pulses about 90 ps wide at the ss
+corners, which moved the replica error at ss_hot from 0.17% to 0.34%.
+
+5.9 Two pumps on one buffer raised its offset
+---------------------------------------------
+
+With both pumps on one replica buffer the replica error rose to 0.88% at ff_hot and 0.34% at
+ff_cold. The buffer sinks the pumps' up-down mismatch current (0.56 uA a pump at ff_hot), and
+its output then stood 40 mV from VCTRL against 29 mV with one pump, an offset that the pumps'
+source nodes carry onto VCTRL at every pulse. Each pump now has its own buffer, for 4.3 uA more,
+and the error is 0.71% at ff_hot and 0.27% at ff_cold.
 
 6 Array bias
 ============

@@ -185,8 +185,11 @@ are listed in ``signoff/pending``.
    * - L4
      - Array and replica diodes of minimum size gave 10 to 16% sigma between them.
      - blocking
-     - Open: array legs of large devices with their own V-to-I.
-     - open (``array_legs``)
+     - Each array node is driven by a servo that holds it at the replica's gate voltage with a
+       968 um2 input pair (design notes 6.1 to 6.5).
+     - ``array_bias_sigma`` (30 fixed seeds of the bias mirror, at most 0.5%) and
+       ``array_bias_error`` (at most 0.2%) at every corner; ``array_bias_margin`` and the
+       array's ready time from array_bias_loop
    * - L5
      - The NMOS and PMOS leg ratios differed (1:5 and 1:4.2).
      - margin
@@ -214,8 +217,9 @@ are listed in ``signoff/pending``.
      - A series resistor from the replica legs to the array could not both isolate the loop and
        carry the array's gate leakage.
      - blocking
-     - No series resistor is used. Array legs of their own are open (L4).
-     - open (``array_legs``)
+     - No series resistor is used. The array servos supply the array's gate leakage, which
+       array_bias_mismatch loads on the array nodes (19,456 starving gates of each kind).
+     - ``array_bias_error``, leakage included, at every corner
    * - L10
      - The array's rail drop and its own switching were in no budget.
      - margin

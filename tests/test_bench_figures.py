@@ -159,3 +159,15 @@ def test_short_or_missing_raw_file_fails(tmp_path):
         spice.read_raw_ascii(path)
     with pytest.raises(SimulationError):
         spice.read_raw_ascii(tmp_path / "absent.raw")
+
+
+def test_pixel_state_is_copied_to_every_pixel():
+    state = {"xdll.xline.x0": 0.1, "xpix0.hit": 0.0, "xpix0.xline.x3": 1.2, "q0_16": 1.2,
+             "done0": 0.0, "xspad0.ks": 1.1, "spad0": 1.19, "en0": 0.0}
+    copied = wholechip.pixel_state(state, 12)
+    assert copied == {"xpix12.hit": 0.0, "xpix12.xline.x3": 1.2, "q12_16": 1.2, "done12": 0.0,
+                      "xspad12.ks": 1.1, "spad12": 1.19, "en12": 0.0}
+
+
+def test_pixel_state_leaves_other_nodes_out():
+    assert wholechip.pixel_state({"xdll.q1": 1.0, "q10_1": 0.0, "enable": 1.0}, 3) == {}

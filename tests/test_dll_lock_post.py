@@ -12,7 +12,7 @@ from cestdc.benches import dll_lock_post as post
 PERIOD = 2e-9
 EDGE = 50e-12
 RELEASE = 10.5e-9
-CYCLES = 240
+EDGES = 120              # replica periods, two clock periods each
 VDD = 1.2
 
 
@@ -26,7 +26,7 @@ def square(edges, width, start_high):
 
 
 def replica_error(cycle):
-    """Error in % of cycle n after release: out of the band up to cycle 37 (-2.0), then 0.4."""
+    """Error in % at clock cycle n after release: out of the band up to cycle 37, then 0.4."""
     if cycle <= 0:
         return -25.0
     if cycle <= 37:
@@ -36,16 +36,16 @@ def replica_error(cycle):
 
 def synthetic(folder, tau_n=200e-9, tau_p=300e-9, step_n=0.10, step_p=0.05, drop=None):
     first = 1.0e-9
-    starts = [first + k * PERIOD for k in range(CYCLES)]
-    cycles = [k - math.floor((RELEASE - first) / PERIOD) for k in range(CYCLES)]
+    starts = [first + k * post.DIVIDE * PERIOD for k in range(EDGES)]
+    cycles = [math.ceil((start - RELEASE) / PERIOD) for start in starts]
     ends = [start + PERIOD * (1 + replica_error(n) / 100) for start, n in zip(starts, cycles)]
-    stop = starts[-1] + 0.5 * PERIOD
+    stop = starts[-1] + PERIOD
     ends = [end for end in ends if end + EDGE < stop]
     if drop is not None:
         del ends[drop]
 
-    x0 = square(starts, PERIOD / 2, True)
-    x16 = square(ends, PERIOD / 2, True)
+    x0 = square(starts, PERIOD, True)
+    x16 = square(ends, PERIOD, True)
     corners = {time for time, _ in x0 + x16}
     corners |= {RELEASE, RELEASE + EDGE, stop}
     corners |= set(np.arange(0.0, stop, 0.5e-9))
@@ -86,30 +86,14 @@ def test_known_figures(tmp_path, capsys):
     assert found["lock_cycles"] == 38
     assert found["replica_error_pct"] == pytest.approx(0.4, abs=0.01)
     assert found["dll_current_ua"] == pytest.approx(180, abs=0.5)
-    # VBN is further off at cycle 200 (10% after two 200 ns time constants,
-    # against 1.32% for VBP), VBP is the later to reach 0.2%, past the run
-    assert found["array_bias_error_pct"] == pytest.approx(10 * math.exp(-2), rel=0.005)
-    assert found["array_ready_us"] == pytest.approx(0.300 * math.log(25), rel=0.005)
-    assert found["array_ready_extrapolated"] == 1
-
-
-def test_worst_bias_other_order(tmp_path, capsys):
-    _, found = run(synthetic(tmp_path, tau_n=300e-9, tau_p=200e-9, step_n=0.05, step_p=0.10), capsys)
-    assert found["array_bias_error_pct"] == pytest.approx(10 * math.exp(-2), rel=0.005)
-    assert found["array_ready_us"] == pytest.approx(0.300 * math.log(25), rel=0.005)
 
 
 def test_never_locked(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(post, "LOCK_BAND_PCT", 0.3)
     _, found = run(synthetic(tmp_path), capsys)
-    # one past the 234 cycles with both edges after the release
-    assert found["lock_cycles"] == 235
-
-
-def test_settled_inside_run(tmp_path, capsys):
-    _, found = run(synthetic(tmp_path, tau_n=40e-9, tau_p=30e-9), capsys)
-    assert found["array_ready_extrapolated"] == 0
-    assert found["array_ready_us"] == pytest.approx(0.040 * math.log(50), abs=0.001)
+    # The last edge with both ends in the run is at 473 ns, and one replica
+    # period later is cycle 234 after the release.
+    assert found["lock_cycles"] == 234
 
 
 def test_lost_edge_fails(tmp_path, capsys):

@@ -2,6 +2,7 @@
 # dll_lock_post.py   lock figures of the DLL transient
 # ------------------------------------------------------------------
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,11 +16,9 @@ from cestdc.spice import SimulationError, read_wrdata
 WAVES = "dll_lock.txt"
 COLUMNS = ["rst", "x0", "x16", "vbn", "vbp", "vbn_r", "vbp_r", "idd"]
 
+DIVIDE = 2               # clock periods per replica period
 LOCK_BAND_PCT = 1.5      # replica error that counts as locked
-READY_BAND_PCT = 0.2     # array bias error that counts as settled
 TAIL_CYCLES = 20         # cycles averaged at the end of the run
-ARRAY_CYCLE = 200        # cycle at which the array biases are judged
-FIT_SPAN = 100e-9        # s, tail fitted when an array bias has not settled
 
 
 def _level(values):
@@ -27,22 +26,23 @@ def _level(values):
 
 
 def replica_errors(time, x0, x16, period=design.PERIOD):
-    """Times and errors (% of the period) of the sixteen stages, one per clock edge.
+    """Times and errors (% of the period) of the sixteen stages, one per replica period.
 
-    X0 and stage 16 both fall on the locked edge and start from the same
-    settled state, so the n-th falling crossing of one pairs with the n-th of
-    the other, whatever the delay.
+    X0 falls as the pixel's lead-in output does, once every DIVIDE clock
+    periods. X0 and stage 16 start from the same settled state, so the n-th
+    falling crossing of one pairs with the n-th of the other, whatever the
+    delay.
     """
     start = crossings(time, x0, _level(x0), "fall")
     end = crossings(time, x16, _level(x16), "fall")
-    if start.size < 2 * TAIL_CYCLES:
+    if start.size < 2 * TAIL_CYCLES // DIVIDE:
         raise MeasureError(f"only {start.size} lead-in edges in the run")
     if not start.size - 2 <= end.size <= start.size:
         raise MeasureError(f"{start.size} lead-in edges against {end.size} stage-16 edges: an edge was lost")
     start = start[:end.size]
     spacing = np.median(np.diff(start))
-    if abs(spacing / period - 1) > 0.01:
-        raise MeasureError(f"lead-in edges are {spacing * 1e9:.3f} ns apart, not one period")
+    if abs(spacing / (DIVIDE * period) - 1) > 0.01:
+        raise MeasureError(f"lead-in edges are {spacing * 1e9:.3f} ns apart, not {DIVIDE} periods")
     delay = end - start
     if np.any(delay <= 0):
         raise MeasureError("a stage-16 edge comes before its lead-in edge")
@@ -51,34 +51,23 @@ def replica_errors(time, x0, x16, period=design.PERIOD):
     return start, 100 * (delay - period) / period
 
 
-def lock_cycles(times, errors, release):
-    """Cycles from release until the error stays inside the band; one past the run when it never does."""
+def lock_cycles(times, errors, release, period=design.PERIOD):
+    """Clock cycles from release to the edge after which the error stays inside the band.
+
+    A run that never settles counts up to one replica period past its last edge.
+    """
     after = times > release
-    errors = errors[after]
+    times, errors = times[after], errors[after]
     if errors.size == 0:
         raise MeasureError("no lead-in edge after the reset release")
     outside = np.nonzero(np.abs(errors) > LOCK_BAND_PCT)[0]
-    return 1 if outside.size == 0 else int(outside[-1]) + 2
-
-
-def settle_time(time, values, final, release, band_pct=READY_BAND_PCT):
-    """Time from release after which values stay within band_pct of final, and whether it was extrapolated.
-
-    A bias still outside the band at the end of the run is taken as a single
-    pole: the log of its error over the last FIT_SPAN is fitted with a line
-    and followed down to the band.
-    """
-    error = 100 * np.abs(values - final) / abs(final)
-    late = np.nonzero((error > band_pct) & (time >= release))[0]
-    if late.size == 0:
-        return 0.0, False
-    if late[-1] < time.size - 1:
-        return float(time[late[-1] + 1] - release), False
-    window = time >= time[-1] - FIT_SPAN
-    slope, intercept = np.polyfit(time[window], np.log(error[window]), 1)
-    if not slope < 0:
-        raise MeasureError("an array bias is not settling at the end of the run")
-    return float((np.log(band_pct) - intercept) / slope - release), True
+    if outside.size == 0:
+        locked = times[0]
+    elif outside[-1] + 1 < times.size:
+        locked = times[outside[-1] + 1]
+    else:
+        locked = times[-1] + DIVIDE * period
+    return int(math.ceil((locked - release) / period))
 
 
 def figures(time, waves, period=design.PERIOD):
@@ -90,29 +79,11 @@ def figures(time, waves, period=design.PERIOD):
 
     edges, errors = replica_errors(time, waves["x0"], waves["x16"], period)
     stop = float(time[-1])
-    tail = (time >= stop - TAIL_CYCLES * period)
-
-    # The array legs are drawn as the replica legs and carry the same gate
-    # voltages, so their settled value is the replica legs' own.
-    worst, ready, extrapolated = 0.0, 0.0, False
-    judged = release + ARRAY_CYCLE * period
-    if judged > stop:
-        raise MeasureError(f"the run ends before cycle {ARRAY_CYCLE}")
-    for array, replica in (("vbn", "vbn_r"), ("vbp", "vbp_r")):
-        final = float(np.mean(waves[replica][tail]))
-        at_cycle = float(np.interp(judged, time, waves[array]))
-        worst = max(worst, 100 * abs(at_cycle - final) / abs(final))
-        settled, estimated = settle_time(time, waves[array], final, release)
-        ready = max(ready, settled)
-        extrapolated = extrapolated or estimated
 
     found = {
-        "lock_cycles": lock_cycles(edges, errors, release),
-        "replica_error_pct": float(np.mean(np.abs(errors[-TAIL_CYCLES:]))),
+        "lock_cycles": lock_cycles(edges, errors, release, period),
+        "replica_error_pct": float(np.mean(np.abs(errors[-(TAIL_CYCLES // DIVIDE):]))),
         "dll_current_ua": -1e6 * mean_current(time, waves["idd"], stop - TAIL_CYCLES * period, stop),
-        "array_bias_error_pct": worst,
-        "array_ready_us": 1e6 * ready,
-        "array_ready_extrapolated": int(extrapolated),
     }
     return found
 

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -102,15 +103,15 @@ def _held_dll(corner, title, control, vctrl):
     """Deck lines of the DLL with its loop opened at VCTRL by a held source.
 
     The source takes the pump current and the array legs settle unloaded. The
-    pump's dummy node starts at VCTRL, because the operating point otherwise
-    lets the buffer rail there and it takes some 50 ns to slew back.
+    pumps' dummy nodes start at VCTRL, because the operating point otherwise
+    lets the buffers rail there and they take some 50 ns to slew back.
     """
     lines = _head(corner, title, control)
     lines += _supplies(corner)
     lines += ["VRST rst 0 0",
               "XDLL clk rst iref vctrl vbn vbp vdd 0 dll",
               f"VHOLD vctrl 0 {vctrl:.5f}",
-              f".ic v(xdll.vdum)={vctrl:.5f}"]
+              f".ic v(xdll.vdum)={vctrl:.5f} v(xdll.vdumn)={vctrl:.5f}"]
     return lines
 
 
@@ -179,20 +180,55 @@ def _snapshot(corner, vctrl):
     has the clock phase of the whole circuit's first point, with the replica's
     edges in flight and the PFD in its locked state. Without them the first
     REF edge meets an empty line and the PFD pumps for a whole period.
+
+    The clock gate and one idle pixel run alongside, and their nodes are kept
+    too. Without them the whole circuit's operating point needs gmin stepping
+    (the clock gate's enable latch and the pixels), and every iteration of it
+    costs seconds with the DLL's .ic list in place (over an hour at ss_cold).
     """
     control = [f"tran 20p {SEARCH_RUN:.4e}", "set filetype=ascii", "write snapshot.raw"]
     lines = _held_dll(corner, "cestdc locked DLL state", control, vctrl)
+    lines += ["VCKEN cken 0 0",
+              "XGATE clk cken clkw vdd 0 clock_gate",
+              f"CCLKW clkw 0 {ARRAY_CLOCK_LOAD}",
+              f"VQ vq 0 {VQ}",
+              f"VANODE anode 0 {-BREAKDOWN}",
+              f"VSSA vssa 0 {GRID_DROP}",
+              "VWIN win 0 0",
+              f"VCLR clr 0 {corner.vdd}",
+              *_pixel(corner, 0, 1.0)]
     spice.run(_write_deck(corner, "snapshot", lines), corner.workdir)
     waves = spice.read_raw_ascii(corner.workdir / "snapshot.raw")
     if "time" not in waves or abs(waves["time"][-1] - SEARCH_RUN) > 1e-12:
         raise SimulationError("the locked DLL state does not end at the end of its run")
     state = {name: float(values[-1]) for name, values in waves.items()
-             if name.startswith("xdll.") and "#" not in name}
-    missing = [node for node in ["xdll.xline.x0", "xdll.xpfd.en", *BIAS_NODES[:2]] if node not in state]
+             if name.startswith(SNAPSHOT_PREFIXES) and "#" not in name}
+    missing = [node for node in ["xdll.xline.x0", "xdll.xpfd.en", "xgate.en", "xpix0.hit", *BIAS_NODES[:2]]
+               if node not in state]
     if missing:
         raise SimulationError("the locked DLL state lacks " + ", ".join(missing))
-    state.update(vctrl=vctrl, vbn=float(waves["vbn"][-1]), vbp=float(waves["vbp"][-1]))
+    state.update(vctrl=vctrl, vbn=float(waves["vbn"][-1]), vbp=float(waves["vbp"][-1]),
+                 clkw=float(waves["clkw"][-1]))
     return state
+
+
+# nodes of the snapshot that the whole circuit starts from
+SNAPSHOT_PREFIXES = ("xdll.", "xgate.", "xpix0.", "xspad0.", "en0", "done0", "spad0", "q0_")
+PIXEL_PREFIX = re.compile(r"^(xpix|xspad|en|done|spad|q)0(?=[._]|$)")
+
+
+def pixel_state(state, index):
+    """.ic entries of pixel `index`, copied from the snapshot's idle pixel 0."""
+    return {PIXEL_PREFIX.sub(lambda match: match.group(1) + str(index), name): value
+            for name, value in state.items() if PIXEL_PREFIX.match(name)}
+
+
+def _pixel(corner, index, t_trigger):
+    """Deck lines of pixel `index` with its SPAD, on its own analog supply."""
+    q = " ".join(f"q{index}_{k}" for k in range(1, 17))
+    return [f"VDDA{index} vdda{index} 0 {corner.vdd - GRID_DROP}",
+            f"XSPAD{index} spad{index} anode spad_model tphoton={t_trigger:.5e} vbd={BREAKDOWN}",
+            f"XPIX{index} spad{index} vq clkw win clr vbn vbp en{index} done{index} {q} vdda{index} vssa pixel"]
 
 
 def clock_insertion(corner):
@@ -301,19 +337,18 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
               f"CWIN win 0 {ARRAY_LINE_LOAD}",
               f"RCLR clr_drive clr {LINE_DRIVE}",
               f"CCLR clr 0 {ARRAY_LINE_LOAD}"]
-    names = sorted(biases)
+    start = {name: value for name, value in biases.items() if not PIXEL_PREFIX.match(name)}
+    for j in range(count):
+        start.update(pixel_state(biases, j))
+    names = sorted(start)
     for first in range(0, len(names), 8):
-        lines.append(".ic " + " ".join(f"v({name})={biases[name]:.5f}" for name in names[first:first + 8]))
+        lines.append(".ic " + " ".join(f"v({name})={start[name]:.5f}" for name in names[first:first + 8]))
 
     # pixels, each on its own analog supply
     digital_in = ["clk", "sync", "test", "rst_n", "clkw"]
     digital_out = ["cken_drive", "win_drive", "load", "clr_drive"] + [f"gray{k}" for k in range(5, -1, -1)]
     for j, photon in enumerate(window.photons):
-        t_trigger = t_edge0_pixel + photon.offset
-        q = " ".join(f"q{j}_{k}" for k in range(1, 17))
-        lines += [f"VDDA{j} vdda{j} 0 {v - GRID_DROP}",
-                  f"XSPAD{j} spad{j} anode spad_model tphoton={t_trigger:.5e} vbd={BREAKDOWN}",
-                  f"XPIX{j} spad{j} vq clkw win clr vbn vbp en{j} done{j} {q} vdda{j} vssa pixel"]
+        lines += _pixel(corner, j, t_edge0_pixel + photon.offset)
         digital_in += [f"en{j}", f"done{j}"] + [f"q{j}_{k}" for k in range(16, 0, -1)]
         digital_out += [f"code{j}_{k}" for k in range(9, -1, -1)] + [f"valid{j}"]
 
