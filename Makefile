@@ -10,7 +10,7 @@ HARNESS  := benches/cosim/tdc_harness.sv
 PIXELS   := 13 3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim layout logic test unit signoff conversion tdc_full crossed clean
+.PHONY: all cosim layout logic test unit signoff conversion tdc_full crossed rst_release clean
 
 all: cosim layout
 
@@ -82,3 +82,12 @@ clean:
 
 crossed: all
 	$(PYTHON) -m cestdc.crossed
+
+# ------------------------------------------------------------------
+# DLL lock with the reset release stepped through one clock period,
+# at the two corners where a false first edge was most likely
+# ------------------------------------------------------------------
+
+rst_release: all
+	signoff sim signoff/cestdc.toml dll_lock --corner ff_cold --at release=10.5n,11n,11.5n,12n
+	signoff sim signoff/cestdc.toml dll_lock --corner ss_hot --at release=10.5n,11n,11.5n,12n

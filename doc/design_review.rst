@@ -205,8 +205,9 @@ are listed in ``signoff/pending``.
    * - L7
      - The DLL drew 244.8 uA against 250 uA.
      - margin
-     - The lighter line cell and fewer mirror legs.
-     - dll_lock ``dll_current_ua`` at tt
+     - The lighter line cell, fewer mirror legs and a half-rate replica with a PFD and pump
+       for each edge (design note 5.8).
+     - dll_lock ``dll_current_ua`` at tt, read against 225 uA in the README
    * - L8
      - The fresh-machine set-up installed only the Python packages.
      - minor

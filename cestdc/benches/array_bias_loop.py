@@ -6,6 +6,7 @@ import re
 import sys
 
 from cestdc import spice
+from cestdc.benches import run
 from cestdc.benches.wholechip import Corner
 from cestdc.measure import MeasureError
 from cestdc.spice import SimulationError
@@ -300,15 +301,7 @@ def figures(corner):
 
 
 def main(argv=None):
-    try:
-        corner = Corner.from_environment()
-        found = figures(corner)
-    except (MeasureError, SimulationError) as error:
-        print(f"array_bias_loop: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("array_bias_loop", lambda: figures(Corner.from_environment()))
 
 
 if __name__ == "__main__":

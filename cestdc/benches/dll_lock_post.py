@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from cestdc import design
+from cestdc.benches import run
 from cestdc.measure import MeasureError, crossings, mean_current
-from cestdc.spice import SimulationError, read_wrdata
+from cestdc.spice import read_wrdata
 
 WAVES = "dll_lock.txt"
 COLUMNS = ["rst", "x0", "x16", "vbn", "vbp", "vbn_r", "vbp_r", "idd"]
@@ -96,14 +97,7 @@ def read(folder):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        found = figures(*read(folder))
-    except (MeasureError, SimulationError) as error:
-        print(f"dll_lock_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("dll_lock_post", lambda: figures(*read(folder)))
 
 
 if __name__ == "__main__":

@@ -18,8 +18,8 @@ The periphery serves an array of 32 x 32 pixels.
   SYNC ┼─► window_ctrl (SV) ── WIN, CLR ────┤      │ EN, DONE          STROBE (= DONE)
   TEST ┘   gray_counter (SV, CLKW) ── GRAY ─┼──► pixel_logic (SV)    HIT ──► lead_in ──► fine_line
        │                                    │      CODE[9:0], VALID ◄──────── Q[16:1] ─────┘
-       └─► dll: lead_in, replica fine_line, pfd, charge_pump, replica_buffer,
-                loop_filter, bias_mirror ── VBN, VBP ────────────────────────► every pixel
+       └─► dll: clock_divider, replica fine_line, pfd x2, charge_pump x2, replica_buffer x2,
+                loop_filter, bias_mirror, array_bias ── VBN, VBP ────────────► every pixel
 ```
 
 Each line cell holds a current-starved inverter, a tap inverter and a 12-transistor sense latch
@@ -29,6 +29,12 @@ edge. STROBE is held until CLR and is the pixel's DONE flag. The fine line is dr
 nineteen identical cells (left dummy, lead-in, sixteen stages, end dummy), 110.7 um by 9.6 um,
 and every bench simulates its extracted netlist, the DLL's replica included. A line cell has 18
 transistors and a pixel 373.
+
+The replica line runs at half the clock rate from a divide-by-two whose output is high for one
+period, and each of its edges has its own PFD, charge pump and replica buffer, so the loop still
+compares once a clock cycle while the line switches half as often. The array's bias lines are
+driven by two servos that hold them at the replica legs' gate voltages and supply the array's
+gate leakage.
 
 ![drawn fine line](doc/fine_line.png)
 
@@ -127,6 +133,8 @@ taken while six runs shared the machine.
 | line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 50 s |
 | line_mismatch | the same deck, one fixed-seed mismatch sample | 50 s a sample |
 | latch_decision | real bias mirror and line cells, bisection of two strobe times | 2 min |
+| array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires, held VCTRL | 0.5 min |
+| array_bias_loop | each servo's loop broken at its input, then start-up from power-up and from reset | 0.4 min |
 | front_end | SPAD model, front end and lead-in | 3 s |
 | clock_insertion | clock gate on the 5 pF array clock load | 1 s |
 | conversion | lock point, then 13 pixels in one 8-count window | 25 to 40 min (design note 4.9) |
