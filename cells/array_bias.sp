@@ -75,6 +75,15 @@ XNH   VDD   na1   nm    VSS sg13_lv_nmos w=4.00u l=2.00u
 XNHS  nm    nbias VSS   VSS sg13_lv_nmos w=2.00u l=8.00u
 XCNA  VDD   na1   cap_cmim w=26u l=26u
 
+* Stage outputs held within a threshold of each other, and TN within a
+* threshold of NREF. Without them the servo winds up to the rails while
+* reset holds VCTRL on VDD, and dll_lock at ff_cold stopped at 204 ns with
+* a timestep too small as it recovered.
+XNW1  na1   na1   no1   VSS sg13_lv_nmos w=0.30u l=1.00u
+XNW2  no1   no1   na1   VSS sg13_lv_nmos w=0.30u l=1.00u
+XKN1  TN    TN    NREF  VSS sg13_lv_nmos w=0.30u l=1.00u
+XKN2  NREF  NREF  TN    VSS sg13_lv_nmos w=0.30u l=1.00u
+
 * Second stage: follower and twice the load at twice its current, so its
 * balance matches the mirror. The doubled current moves the TN pole up and
 * halved the systematic error at ff_hot (0.12 to 0.06%).
@@ -139,6 +148,10 @@ XPLB  po1   pm    VDD   VDD sg13_lv_pmos w=6.00u l=24u
 XPH   VDD   pa1   pm    VSS sg13_lv_nmos w=4.00u l=2.00u
 XPHS  pm    nbias VSS   VSS sg13_lv_nmos w=2.00u l=8.00u
 XCPA  VDD   pa1   cap_cmim w=26u l=26u
+XPW1  pa1   pa1   po1   VSS sg13_lv_nmos w=0.30u l=1.00u
+XPW2  po1   po1   pa1   VSS sg13_lv_nmos w=0.30u l=1.00u
+XKP1  TP    TP    PREF  VSS sg13_lv_nmos w=0.30u l=1.00u
+XKP2  PREF  PREF  TP    VSS sg13_lv_nmos w=0.30u l=1.00u
 XPF   VDD   po1   p2    VSS sg13_lv_nmos w=4.00u l=2.00u
 XPFS  p2    nbias VSS   VSS sg13_lv_nmos w=2.00u l=8.00u
 XP2   TP    p2    VDD   VDD sg13_lv_pmos w=12.0u l=24u

@@ -765,3 +765,15 @@ drive several pF of gate, gave a loop gain that rose again above 1 MHz.
 At the fastest setting the legs cannot follow the replica (VBN 0.65 V against 0.90 V on VBN_R at
 tt), so after release the biases need 36 to 54 us, about as long as from power-up, because the
 crossover sets both. This is left as it is and stated as the array's ready time.
+
+6.6 dll_lock stopped at ff_cold as the wound-up servo recovered
+---------------------------------------------------------------
+
+With the servos' clamps left out, dll_lock at ff_cold (reset released at 10.5 ns) stopped at
+204 ns with a timestep too small on the supply branch, while the P servo's stage output sat on
+VDD and its second stage on ground. The releases at 11, 11.5 and 12 ns locked. Diode pairs that
+hold each servo's two stage outputs within a threshold of each other and its second stage within
+a threshold of the steering reference were put back. A scratch copy of that run then locked in
+91 cycles with 0.12% error, and array_bias_mismatch gave -0.035% with 0.322% sigma over 30 seeds
+at ss_cold (0.330% without them) and 0.063% at ff_hot, with 51.4 deg of servo margin at ff_hot
+(array_bias_loop).
