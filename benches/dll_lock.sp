@@ -31,6 +31,11 @@ CBP   vbp        vdd 50p
 .save v(rst) v(xdll.xline.x0) v(xdll.xline.x16) v(vbn) v(vbp) v(xdll.vbn_r) v(xdll.vbp_r) i(vdd) v(vctrl)
 .tran 20p 522n
 
+* The array servos recover from the reset's wind-up with a stiff edge, and
+* at the default tolerance ngspice stopped on a timestep too small (ss_hot
+* at 165 ns, ff_cold at 204 ns).
+.option reltol=1e-4
+
 .control
 set num_threads=1
 run

@@ -21,6 +21,9 @@ FAILED = re.compile(r"(measure\s+'?\w+'?\s+failed|failed\s+.*measure|Error:|ERRO
                     r"Timestep too small|simulation\(s\) aborted|doAnalyses)", re.IGNORECASE)
 
 
+CRASH_RUNS = 2   # runs of one deck while ngspice dies on a signal
+
+
 def expand(text):
     """Replace the $ROOT token that decks use for project files."""
     return text.replace("$ROOT", str(ROOT))
@@ -36,12 +39,22 @@ def run(deck_path, workdir, timeout_s=3600, tolerated=None):
     log_path = Path(workdir) / (deck_path.stem + ".log")
     env = dict(os.environ)
     env.setdefault("PDK", "ihp-sg13g2")
-    with open(log_path, "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir, env=env,
-                                  stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{deck_path.name}: no result after {timeout_s} s") from error
+
+    # ngspice with d_cosim has died on a signal seconds into a whole-circuit
+    # run and then run through on the same deck, so a run killed by a signal
+    # is started once more and the log says so. A second kill fails.
+    for attempt in range(CRASH_RUNS):
+        with open(log_path, "w") as log:
+            if attempt:
+                log.write(f"note: run {attempt + 1}, the previous run died on signal {-done.returncode}\n")
+                log.flush()
+            try:
+                done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir, env=env,
+                                      stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
+            except subprocess.TimeoutExpired as error:
+                raise SimulationError(f"{deck_path.name}: no result after {timeout_s} s") from error
+        if done.returncode >= 0:
+            break
     text = log_path.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"{deck_path.name}: ngspice exit {done.returncode}, see {log_path}")

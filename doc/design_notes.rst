@@ -554,6 +554,15 @@ at 18 ps. The DLL's locked-state run now carries the clock gate and one idle pix
 whole circuit starts every pixel and the gate from their nodes in that run, so the operating
 point converges without gmin stepping in a few iterations.
 
+4.13 ngspice died on a signal at the start of a whole-circuit run
+----------------------------------------------------------------
+
+In the clean-clone run at commit bcfdd87, ngspice died on signal 11 eighteen seconds into
+conversion at ff_hot, before its transient began, and the same deck ran through on its own
+afterwards (1 LSB). An earlier run at ff_cold had died the same way once. The bench's ngspice
+call now starts a run killed by a signal once more and writes that into the run's log, and a
+second kill fails the bench.
+
 5 Delay-locked loop
 ===================
 
@@ -777,3 +786,13 @@ a threshold of the steering reference were put back. A scratch copy of that run 
 91 cycles with 0.12% error, and array_bias_mismatch gave -0.035% with 0.322% sigma over 30 seeds
 at ss_cold (0.330% without them) and 0.063% at ff_hot, with 51.4 deg of servo margin at ff_hot
 (array_bias_loop).
+
+6.7 dll_lock stopped at ss_hot once the clamps were back
+--------------------------------------------------------
+
+With the clamps of 6.6 in place, the clean-clone run at commit bcfdd87 stopped dll_lock at ss_hot
+at 165 ns with a timestep too small on the supply branch, on a clock edge while the servos
+recovered from the reset's wind-up. Without the clamps the same deck ran through at ss_hot but
+stopped at ff_cold. A larger iteration limit (itl4 = 100), a 1 Tohm shunt on every node and the
+trapezoidal method all stopped at the same place. With ``reltol=1e-4`` in the dll_lock deck the
+run went through at every corner (ss_hot: 89 cycles, 0.41% error).

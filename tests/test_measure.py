@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from cestdc import measure
+from cestdc import measure, spice
 from cestdc.measure import MeasureError
 
 
@@ -128,3 +128,40 @@ def test_a_repeated_breakpoint_keeps_its_later_sample():
     values = [0.0, 0.2, 0.6, 1.0]
     assert measure.crossings(time, values, 0.8, "rise")[0] == pytest.approx(1.5e-9)
     assert measure.charge(time, [1e-3, 1e-3, 1e-3, 1e-3], 0, 2e-9) == pytest.approx(2e-12)
+
+
+class _Done:
+    def __init__(self, code):
+        self.returncode = code
+
+
+def _fake_ngspice(monkeypatch, codes):
+    calls = []
+
+    def fake(command, cwd, env, stdout, stderr, timeout):
+        calls.append(command)
+        stdout.write("Circuit: test\n")
+        return _Done(codes[len(calls) - 1])
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    return calls
+
+
+def test_a_run_killed_once_is_run_again(tmp_path, monkeypatch):
+    calls = _fake_ngspice(monkeypatch, [-11, 0])
+    text = spice.run(tmp_path / "deck.sp", tmp_path)
+    assert len(calls) == 2
+    assert "previous run died on signal 11" in text
+
+
+def test_a_run_killed_twice_fails(tmp_path, monkeypatch):
+    calls = _fake_ngspice(monkeypatch, [-11, -11])
+    with pytest.raises(spice.SimulationError, match="exit -11"):
+        spice.run(tmp_path / "deck.sp", tmp_path)
+    assert len(calls) == 2
+
+
+def test_an_error_exit_is_not_run_again(tmp_path, monkeypatch):
+    calls = _fake_ngspice(monkeypatch, [1, 0])
+    with pytest.raises(spice.SimulationError, match="exit 1"):
+        spice.run(tmp_path / "deck.sp", tmp_path)
+    assert len(calls) == 1

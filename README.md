@@ -41,34 +41,38 @@ gate leakage.
 ## 2 Results
 
 The fine line is extracted from its drawing in every figure below, and every other block is
-simulated from its schematic. The figures come from a clean-clone `.ci/run` at commit e24fc2a
+simulated from its schematic. The figures come from a clean-clone `.ci/run` at commit bcfdd87
 unless the bench column says otherwise, and each can be repeated with
-`signoff sim signoff/cestdc.toml BENCH --corner CORNER`. The rows of the specification that are
-not met or not measured are listed, with their reasons, in `signoff/pending`, which CI prints.
+`signoff sim signoff/cestdc.toml BENCH --corner CORNER`. The dll_lock figures come from single
+runs of each corner after `reltol=1e-4` was added to its deck (design note 6.7), because that CI
+run stopped dll_lock at ss_hot. The rows of the specification that are not met or not measured
+are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 | row or figure | specification | result | bench |
 |---|---|---|---|
-| DLL lock time | at most 200 cycles | 75 (tt), 89 (ss_hot), 71 (ss_cold), 86 (ff_cold), 103 (ff_hot) | dll_lock |
-| replica delay error | at most 1.5% | 0.20% (tt), 0.17% (ss_hot), 0.06% (ss_cold), 0.05% (ff_cold), 0.49% (ff_hot) | dll_lock |
-| DLL current at tt | at most 250 uA, designed to 225 uA | 265.4 uA, not met (design note 2.12) | dll_lock, tt |
-| replica buffer phase margin | at least 60 deg | 73.7 to 82.8 deg over the five corners | buffer_ac |
-| line delay, VCTRL on VDD (project row) | at most 0.7 periods | 0.41 (tt), 0.66 (ss_hot and ss_cold), 0.28 and 0.29 (ff) | line_range |
+| DLL lock time | at most 200 cycles | 87 (tt), 89 (ss_hot), 71 (ss_cold), 91 (ff_cold), 97 (ff_hot) | dll_lock, single runs |
+| replica delay error | at most 1.5%, designed to 1.0% | 0.21% (tt), 0.41% (ss_hot), 0.12% (ss_cold), 0.16% (ff_cold), 0.49% (ff_hot) | dll_lock, single runs |
+| DLL current at tt | at most 250 uA, designed to 225 uA | 241.5 uA, 16.5 uA over the design value | dll_lock, tt, single run |
+| replica buffer phase margin | at least 60 deg | 73.7 to 82.7 deg over the five corners | buffer_ac |
+| line delay, VCTRL on VDD (project row) | at most 0.7 periods | 0.42 (tt), 0.66 (ss_hot and ss_cold), 0.28 and 0.30 (ff) | line_range |
 | line delay, VCTRL on VSS (project row) | at least 1.4 periods | 2.7 (ff_cold) to 4.1 (ss_cold) | line_range |
-| lock point of VCTRL, distance from the nearer rail (project row) | at least 0.3 V | 0.36 V (ss_cold, lock at 0.72 V) to 0.58 V (tt) | line_range |
+| lock point of VCTRL, distance from the nearer rail (project row) | at least 0.3 V | 0.36 V (ss_cold) to 0.58 V (tt) | line_range |
 | loop gain a cycle, Icp*Kd/C (project row) | 0.03 to 0.5 | 0.12 (ss_hot) to 0.28 (ff_cold) | line_range |
-| rise against fall, line locked through the mirror (project row) | within 5% | -1.5% to -4.6% (ff_hot) | line_delay |
+| rise against fall, line locked through the mirror (project row) | within 5% | -2.0% (tt) to -4.8% (ff_hot) | line_delay |
 | stage mismatch sigma | at most 5% of an LSB | 3.57% (mean of 30 fixed-seed samples) | line_mismatch, tt |
-| latch decision, rising against falling node (project row) | within 12 ps | -22.8 (ff_hot) to -32.4 ps (ss_cold), not met | latch_decision |
-| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at tt, ss_hot, ff_cold and ff_hot, one STROBE per window, stale start invalid; ss_cold ran past 45 minutes and was stopped | conversion, single runs after the CI run |
-| code error, full window | at most 1 LSB | 1 LSB at three starts (codes 51, 504, 1022) | tdc_full, tt, single run |
-| pixel analog current at 1 M conversions/s | at most 2 uA | 0.66 uA (658 fC a conversion, 2.6 nA idle), VCTRL drift 2.3 mV | tdc_full, tt, single run |
+| latch decision, rising against falling node (project row) | within 12 ps | -4.4 (tt), 6.7 (ss_hot), -4.8 (ss_cold), -10.3 (ff_cold), 3.1 ps (ff_hot) | latch_decision |
+| array current against the replica's, leakage included (project row) | within 0.2% | -0.04% (tt, ss_hot, ss_cold), -0.06% (ff_cold), 0.06% (ff_hot) | array_bias_mismatch |
+| array current against the replica's, sigma (project row) | at most 0.5% | 0.34% (30 fixed seeds) | array_bias_mismatch, tt |
+| array servo phase margin (project row) | at least 45 deg | 51.4 (ff_hot) to 96.0 deg (ss_cold) | array_bias_loop |
+| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at every corner, one STROBE per window, stale start invalid | conversion; ff_hot from a single run after the CI run's ngspice died on a signal |
+| code error, full window | at most 1 LSB | 1 LSB at three starts (codes 50, 504, 1022) | tdc_full, tt |
+| pixel analog current at 1 M conversions/s | at most 2 uA | 0.66 uA (654 fC a conversion, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt |
 | DNL, INL, jitter, model agreement | model rows | the model is not built yet | |
 | logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
-The drawn line switches 187 fC an edge at tt (line_delay), and the replica toggles it every
-period, which puts the DLL over its current row. The array legs are still plain copies of the
-replica legs, and dll_lock prints their current 40% away from the replica's at tt after 520 ns
-on a 50 pF load, so the array legs of their own are still open.
+The array servos draw 28.3 uA at tt and need 38 us after power-up and 40 us after the reset's
+release to bring the array current within 0.2% of the replica's (array_bias_loop, tt). The
+replica line switches 188 fC an edge at tt and now runs at half the clock rate.
 
 ## 3 Ports
 
@@ -122,31 +126,51 @@ The whole-circuit benches find the DLL's lock point by two VCTRL sweeps on the r
 (dll_lock judges the lock from reset), take a snapshot of every DLL node at that point, and start
 the whole circuit from it with `.ic`. Every block then runs as transistors, closed-loop, with the
 logic co-simulated in Icarus and one pixel per photon side by side, and the bench prints how far
-VCTRL moves from the lock point. The table lists the benches and the CPU time of one run at tt,
-taken while six runs shared the machine.
+VCTRL moves from the lock point. The table lists the benches and the wall time of each run at
+tt and at ss_cold in the clean-clone run at commit bcfdd87 (`python3 -m cestdc.runtimes`). Every
+run is a single ngspice thread, and at most eight ran on the eight cores, so the wall time of a
+run stands close to its CPU time.
 
-| bench | what runs | CPU at tt |
-|---|---|---|
-| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 8.2 min |
-| buffer_ac | replica buffer, loop broken at its output, four control voltages | 10 s |
-| line_range | bias mirror and replica line, VCTRL on each rail, lock-point search and gain | 1 min |
-| line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 50 s |
-| line_mismatch | the same deck, one fixed-seed mismatch sample | 50 s a sample |
-| latch_decision | real bias mirror and line cells, bisection of two strobe times | 2 min |
-| array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires, held VCTRL | 0.5 min |
-| array_bias_loop | each servo's loop broken at its input, then start-up from power-up and from reset | 0.4 min |
-| front_end | SPAD model, front end and lead-in | 3 s |
-| clock_insertion | clock gate on the 5 pF array clock load | 1 s |
-| conversion | lock point, then 13 pixels in one 8-count window | 25 to 40 min (design note 4.9) |
-| tdc_full | lock point, then 3 pixels in one 64-count window | 25 to 40 min (design note 4.9) |
+| bench | what runs | tt | ss_cold |
+|---|---|---|---|
+| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 9.3 min | 10.6 min |
+| buffer_ac | replica buffer, loop broken at its output, four control voltages | under 0.1 min | under 0.1 min |
+| line_range | bias mirror and replica line, VCTRL on each rail, lock-point search and gain | 2.4 min | 3.1 min |
+| line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 0.9 min | 1.0 min |
+| line_mismatch | the same deck, 30 fixed-seed mismatch samples | 31.6 min in all | not run |
+| latch_decision | real bias mirror and line cells, bisection of two strobe times | 4.7 min | 7.4 min |
+| array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 7.4 min for 30 samples | 0.2 min |
+| array_bias_loop | each servo's loop broken at its input, then start-up from power-up and reset | 0.3 min | 0.3 min |
+| conversion | lock point, then 13 pixels in one 8-count window | 22.2 min | 21.2 min |
+| tdc_full | lock point, then 3 pixels in one 64-count window | 24.9 min | not run |
 
-These CPU times were taken from single runs while other runs shared the machine. The times at
-ss_cold and the CPU time of a whole sign-off run on an unshared machine are not measured yet.
-The clean-clone run at commit e24fc2a took 59 minutes on 8 cores (134 CPU minutes), with
-thirteen other simulations on the same cores for most of it, and ended in SIGNOFF FAIL because
-tdc_full ran out of its 45 minutes. The drawn fine line has a configuration of its own,
+That run took 34 minutes on 8 cores and 242 CPU minutes in all, and ended in SIGNOFF FAIL for two
+runs only: dll_lock at ss_hot stopped on a timestep too small (design note 6.7) and ngspice died
+on a signal 18 s into conversion at ff_hot (design note 4.13). Every other row behaved as
+`signoff/pending` lists. The drawn fine line has a configuration of its own,
 `signoff/fine_line.toml`, which judges the extracted line's stage mismatch over 30 fixed seeds
-(2.96%, a separate run) and its DRC, LVS and layout fault.
+and its DRC, LVS and layout fault.
+
+Each block's shortest bench was also run once at six crossed corners outside the locked set
+(`make crossed`, configuration `sweeps/crossed.toml`, every figure in `doc/crossed_corners.csv`):
+ss at -20 C with 1.32 V, ff at 85 C with 1.08 V, sf and fs at 25 C with 1.20 V, and ss at 85 C
+with best-case passives against ff at -20 C with worst-case passives. The runs were made at
+commits 821b22d to 2954261, before the servo clamps of design note 6.6. The table summarises
+them.
+
+| bench | crossed corners | result |
+|---|---|---|
+| line_range | all six | met: minimum delay 0.28 to 0.66 periods, maximum 2.5 to 3.4, control margin 0.45 V or more, loop gain 0.13 to 0.26 |
+| line_delay | all six | rise against fall -14.6% (sf), 12.4% (fs) and -5.5% (ff, 85 C, 1.08 V) against 5%, not met; the other three within 3.3% |
+| latch_decision | sf, fs, ss at 1.32 V, ff at 1.08 V | 39.0 ps (sf), -41.2 ps (fs) and 22.2 ps (ss, 1.32 V) against 12 ps, not met; -7.8 ps at ff, 1.08 V |
+| buffer_ac | all six | 75.8 to 80.7 deg, met |
+| dll_lock | all six | lock in 75 to 91 cycles, replica error 0.06 to 0.49%, met |
+| front_end, clock_insertion | all six | no rows: HIT 53 to 77 ps after the avalanche, dead time 8.5 to 25.8 ns, insertion 184 to 395 ps (rising CLKW) |
+| conversion, tdc_full | none | not run, 20 CPU minutes or more each |
+
+Both misses come from the skew between NMOS and PMOS, which moves the switching thresholds of
+the stage and of the latch's input inverter while the mirror keeps the two starving currents in
+their fixed ratio. They are listed in `signoff/pending` (crossed_skew).
 
 The Python measurements have pytest tests in `tests/`, and the logic has a self-checking Icarus
 testbench, run with
