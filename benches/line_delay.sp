@@ -5,6 +5,7 @@
 * ------------------------------------------------------------------
 
 .include $ROOT/cells/bias_mirror.sp
+.include $ROOT/cells/array_bias.sp
 
 .param vctrl = 0.6
 

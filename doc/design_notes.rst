@@ -561,7 +561,10 @@ In the clean-clone run at commit bcfdd87, ngspice died on signal 11 eighteen sec
 conversion at ff_hot, before its transient began, and the same deck ran through on its own
 afterwards (1 LSB). An earlier run at ff_cold had died the same way once. The bench's ngspice
 call now starts a run killed by a signal once more and writes that into the run's log, and a
-second kill fails the bench.
+second kill fails the bench. In the clean-clone run at commit b56d83a both runs at ff_hot died
+the same way, each 15 s in, with a general protection fault at one code address of ngspice,
+while single runs of the bench at ff_hot, with an empty HOME too, ran through. The cause is not
+found, and the row stays listed.
 
 5 Delay-locked loop
 ===================

@@ -147,7 +147,12 @@ run stands close to its CPU time.
 That run took 34 minutes on 8 cores and 242 CPU minutes in all, and ended in SIGNOFF FAIL for two
 runs only: dll_lock at ss_hot stopped on a timestep too small (design note 6.7) and ngspice died
 on a signal 18 s into conversion at ff_hot (design note 4.13). Every other row behaved as
-`signoff/pending` lists. The drawn fine line has a configuration of its own,
+`signoff/pending` lists. A second clean-clone run at commit b56d83a, with those two fixes, ran
+dll_lock through at every corner and conversion at tt, ss_hot and ss_cold (1 LSB each), but
+ngspice again died 15 s into conversion at ff_hot, twice in a row, while single runs of that
+bench at ff_hot give 1 LSB. code_error_short is listed in `signoff/pending` for it. Both runs
+stopped before `signoff/fine_line.toml`, which a separate run then found failing because its
+line deck lacked the array servo's cell (fixed after it). The drawn fine line has a configuration of its own,
 `signoff/fine_line.toml`, which judges the extracted line's stage mismatch over 30 fixed seeds
 and its DRC, LVS and layout fault.
 
