@@ -41,8 +41,9 @@ def run(deck_path, workdir, timeout_s=3600, tolerated=None):
     env.setdefault("PDK", "ihp-sg13g2")
 
     # ngspice with d_cosim has died on a signal seconds into a whole-circuit
-    # run and then run through on the same deck, so a run killed by a signal
-    # is started once more and the log says so. A second kill fails.
+    # run whose deck then ran through on its own, so a run killed by a signal
+    # is started once more and the log says so. A second kill fails, as it
+    # did twice at ff_hot in a clean-clone run.
     for attempt in range(CRASH_RUNS):
         with open(log_path, "w") as log:
             if attempt:
