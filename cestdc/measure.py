@@ -100,6 +100,16 @@ def charge(time, current, start, stop):
     return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
 
 
+def excursion(time, values, start, stop):
+    """Largest departure from the value at start, up to stop, with its sign."""
+    time, values = _checked(time, values)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("excursion interval lies outside the waveform")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    departure = np.interp(grid, time, values) - np.interp(start, time, values)
+    return float(departure[np.argmax(np.abs(departure))])
+
+
 def mean_current(time, current, start, stop):
     return charge(time, current, start, stop) / (stop - start)
 

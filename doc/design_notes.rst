@@ -799,3 +799,89 @@ recovered from the reset's wind-up. Without the clamps the same deck ran through
 stopped at ff_cold. A larger iteration limit (itl4 = 100), a 1 Tohm shunt on every node and the
 trapezoidal method all stopped at the same place. With ``reltol=1e-4`` in the dll_lock deck the
 run went through at every corner (ss_hot: 89 cycles, 0.41% error).
+
+6.8 Simultaneous conversions moved the array biases by several millivolts
+------------------------------------------------------------------------
+
+Every starving transition couples charge into the starving gate through the gate-drain overlap
+as the starved inner node moves. One line puts a peak of 0.4 to 1.2 fC onto VBN and 0.3 to 1.0
+fC onto VBP during a conversion, and nearly all of it returns within the transition. With every
+pixel converting at the same instant, the array node is no stiffer per line than one line's own
+starving gates (about 111 fF), so VBN and VBP move by 2.7 to 8.5 mV for a few hundred
+picoseconds. The starving current then moves by 2.85% (ss_cold) to 10.50% (ff_cold) against the
+0.2% row (burst_coupling, five corners), and a line in the burst runs 0.9 to 4.7% faster than a
+lone one. The servos cross over near 50 kHz and cannot respond. The disturbance falls as 1/C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt at tt
+     - burst_current_pct
+     - burst line against a lone line
+   * - as designed
+     - 6.57%
+     - -2.51%
+   * - 1: MIM 150 x 150 um on VBN and on VBP (about 34 pF each)
+     - 5.26%
+     - -2.04%
+   * - 2: thin-oxide MOS capacitor 1000/10 um on each node (about 100 pF)
+     - 3.58%
+     - -1.38%
+
+The row would need about 3.7 nF on each node at tt, far beyond the periphery's area, and the MOS
+capacitor roughly doubles the gate leakage the servos supply. Neither was kept. The charge has to
+be kept off the array node at the line itself.
+
+6.9 The replica ran faster than a lone pixel line
+------------------------------------------------
+
+The same overlap charge lifts VBN_R and lowers VBP_R during every transition of the replica,
+whose legs carry one line's gates, so the replica is sped up by its own edges. A pixel line on
+the heavily loaded array node gets no such help. At the replica's held lock point a lone pixel
+line runs 1.81% slower than the replica at tt, 0.61% at ss_hot, 0.58% at ss_cold and 3.40 to 3.46%
+at the ff corners (rail_sensitivity), against the 0.5% of the pixel-against-replica term. A
+scratch copy with 100 pF on both replica legs brought the difference to 0.003%, which confirms
+the cause, but that capacitance puts a pole of several microseconds inside the DLL loop. The
+difference is listed (pixel_replica) and enters the model's gain error.
+
+6.10 The allowed rail difference is a fraction of a millivolt
+--------------------------------------------------------------
+
+rail_sensitivity steps the pixel's ground up and its supply down by 2 mV against the legs' rails
+at the replica's lock point. Both slow the line, so the two add:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ground raised
+     - Supply lowered
+     - Both rails
+   * - tt
+     - 0.40 %/mV
+     - 0.46 %/mV
+     - 0.85 %/mV
+   * - ss_hot
+     - 0.25 %/mV
+     - 0.41 %/mV
+     - 0.65 %/mV
+   * - ss_cold
+     - 0.27 %/mV
+     - 0.50 %/mV
+     - 0.76 %/mV
+   * - ff_cold
+     - 0.54 %/mV
+     - 0.48 %/mV
+     - 1.01 %/mV
+   * - ff_hot
+     - 0.44 %/mV
+     - 0.42 %/mV
+     - 0.85 %/mV
+
+The array legs hold 0.2% of the 0.5% pixel-against-replica term and use 0.06% of it
+(array_bias_mismatch, ff corners), which leaves 0.14%. At 1.01 %/mV the pixels' starving sources
+must therefore stay within 0.14 mV of the legs' rails when both rails are off together, or within
+0.26 mV (ground alone) and 0.28 mV (supply alone). The whole-circuit benches run every pixel 1 mV
+off each rail, seven times that, and still give 1 LSB, which the code error row tolerates but the
+linearity budget does not. The starving sources therefore need rails of their own that carry only
+the lines' current and are referred to the legs' rails at the periphery.

@@ -109,6 +109,41 @@ def test_charge_refuses_an_interval_outside_the_waveform():
         measure.charge(time, np.zeros_like(time), 5e-9, 5e-9)
 
 
+def bias_wave(up, down):
+    """0.5 V, a bump of `up` at 3 ns and a dip of `down` at 6 ns, after a settled start."""
+    time = np.linspace(0, 10e-9, 1001)
+    values = (0.5 + up * np.exp(-((time - 3e-9) / 0.2e-9) ** 2)
+              - down * np.exp(-((time - 6e-9) / 0.2e-9) ** 2))
+    return time, values
+
+
+def test_excursion_keeps_the_larger_side_and_its_sign():
+    time, values = bias_wave(5.8e-3, 1.2e-3)
+    assert measure.excursion(time, values, 1e-9, 9e-9) == pytest.approx(5.8e-3, rel=1e-3)
+    time, values = bias_wave(1.2e-3, 5.8e-3)
+    assert measure.excursion(time, values, 1e-9, 9e-9) == pytest.approx(-5.8e-3, rel=1e-3)
+
+
+def test_excursion_counts_from_the_value_at_start():
+    time = np.linspace(0, 10e-9, 101)
+    values = 0.5 + 1e-3 * time / 10e-9
+    assert measure.excursion(time, values, 2e-9, 7e-9) == pytest.approx(0.5e-3)
+    assert measure.excursion(time, values[::-1], 2e-9, 7e-9) == pytest.approx(-0.5e-3)
+
+
+def test_excursion_refuses_bad_input():
+    time, values = bias_wave(1e-3, 0)
+    with pytest.raises(MeasureError):
+        measure.excursion(time, values, 1e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.excursion(time, values, 5e-9, 5e-9)
+    values[500] = np.nan
+    with pytest.raises(MeasureError):
+        measure.excursion(time, values, 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        measure.excursion(time[:10], values, 1e-9, 9e-9)
+
+
 def test_conversion_current_adds_charge_times_rate():
     assert measure.conversion_current(1e-12, 0.1e-6, 1e6) == pytest.approx(1.1e-6)
     with pytest.raises(MeasureError):

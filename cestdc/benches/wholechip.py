@@ -300,8 +300,9 @@ def _load(workdir, where):
 def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     """Run the whole circuit from the locked DLL.
 
-    Returns edge 0, the per-pixel results and the largest excursion of VCTRL
-    from the lock point.
+    Returns edge 0, the per-pixel results, the largest excursion of VCTRL
+    from the lock point and the largest excursions of VBN and VBP from their
+    idle values.
     """
     v = corner.vdd
     count = len(window.photons)
@@ -312,7 +313,7 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     t_stop = t_load + 1.5e-9
     t_idle = (clock_edge(3), clock_edge(sync_cycle - 1))
 
-    vectors = ["v(clkw)", "v(vctrl)"]
+    vectors = ["v(clkw)", "v(vctrl)", "v(vbn)", "v(vbp)"]
     for j in range(count):
         vectors += [f"v(done{j})", f"i(vdda{j})", f"v(valid{j})"]
         vectors += [f"v(code{j}_{k})" for k in range(9, -1, -1)]
@@ -394,7 +395,11 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
         })
     vctrl = waves["v(vctrl)"]
     drift = float(max(abs(vctrl.max() - biases["vctrl"]), abs(vctrl.min() - biases["vctrl"])))
-    return t_edge0, results, drift
+
+    # array biases from the end of the idle interval, before the first photon
+    bias_moves = {name: measure.excursion(time, waves[f"v({name})"], t_idle[1], t_stop)
+                  for name in ("vbn", "vbp")}
+    return t_edge0, results, drift, bias_moves
 
 
 def code_figures(results, t_edge0):
@@ -422,9 +427,11 @@ def main(window_factory, figures_from):
         insertion = clock_insertion(corner)
         biases = find_lock(corner)
         window = window_factory()
-        t_edge0, results, drift = whole_circuit(corner, window, biases, insertion)
+        t_edge0, results, drift, bias_moves = whole_circuit(corner, window, biases, insertion)
         figures = figures_from(window, t_edge0, results, biases, insertion)
         figures["vctrl_drift_mv"] = 1e3 * drift
+        figures["vbn_excursion_mv"] = 1e3 * bias_moves["vbn"]
+        figures["vbp_excursion_mv"] = 1e3 * bias_moves["vbp"]
     except (SimulationError, measure.MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

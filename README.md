@@ -64,6 +64,9 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | array current against the replica's, leakage included (project row) | within 0.2% | -0.04% (tt, ss_hot, ss_cold), -0.06% (ff_cold), 0.06% (ff_hot) | array_bias_mismatch |
 | array current against the replica's, sigma (project row) | at most 0.5% | 0.34% (30 fixed seeds) | array_bias_mismatch, tt |
 | array servo phase margin (project row) | at least 45 deg | 51.4 (ff_hot) to 96.0 deg (ss_cold) | array_bias_loop |
+| lone pixel line against the replica line (project row) | within 0.5% | 1.81% (tt), 0.61% (ss_hot), 0.58% (ss_cold), 3.40% (ff_cold), 3.46% (ff_hot), not met | rail_sensitivity, single runs |
+| array current while every pixel converts at once (project row) | at most 0.2% | 6.57% (tt), 2.93% (ss_hot), 2.85% (ss_cold), 10.50% (ff_cold), 9.26% (ff_hot), not met | burst_coupling, single runs |
+| stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.85 %/mV (tt), 0.65 (ss_hot), 0.76 (ss_cold), 1.01 (ff_cold), 0.85 (ff_hot) | rail_sensitivity, single runs |
 | code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at every corner, one STROBE per window, stale start invalid | conversion; ff_hot from a single run after the CI run's ngspice died on a signal |
 | code error, full window | at most 1 LSB | 1 LSB at three starts (codes 50, 504, 1022) | tdc_full, tt |
 | pixel analog current at 1 M conversions/s | at most 2 uA | 0.66 uA (654 fC a conversion, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt |
@@ -115,7 +118,7 @@ The figures rest on the following assumptions.
 | array | 32 x 32 pixels: 50 pF on each array bias line, 5 pF on CLKW, 1 pF on WIN and CLR |
 | reference plane of the code | edge 0 at the pixel's CLKW input; the clock insertion delay of the periphery is an array offset given per corner |
 | latency constant t_lat | -200 ps, one value at every corner (`cestdc/design.py`) |
-| supply drop, replica to farthest pixel | at most 1 mV on each rail |
+| rail difference, pixels' starving sources against the legs' rails | at most 0.14 mV with both rails off together, 0.26 mV (ground alone), 0.28 mV (supply alone), from rail_sensitivity (design note 6.10); the whole-circuit benches run every pixel 1 mV off each rail |
 | reference current | 5 uA into IREF |
 
 ## 6 Verification
