@@ -88,8 +88,8 @@ crossed: all
 # DLL lock with the reset release stepped through one clock period,
 # at the two corners where a false first edge was most likely
 # ------------------------------------------------------------------
-# Both corners run whatever the first gives. dll_current is printed as
-# missed at these corners, where its row does not apply.
+# The second corner runs even when the first prints a miss, because
+# dll_current reads as missed away from tt, where its row does not apply.
 
 rst_release: all
 	-signoff sim signoff/cestdc.toml dll_lock -j $(JOBS) --out $(BUILD)/rst_release/ff_cold --corner ff_cold --at release=10.5n,11n,11.5n,12n
