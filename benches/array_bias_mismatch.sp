@@ -4,6 +4,8 @@
 * array_bias_mismatch.sp   array bias error at the held lock point
 * ------------------------------------------------------------------
 
+.include $ROOT/benches/models/design_params.sp
+
 .param vctrl = 0.6
 
 * constants of the control loop
@@ -28,14 +30,13 @@ XBM   vc iref pbias vbnr vbpr vbn vbp vdd 0 bias_mirror
 * drain and bulk on their rail, as the idle lines hold them, drawn as one
 * device of 38,912 fingers (110 pF of NMOS and 116 pF of PMOS gate at tt,
 * read by an ac run). Their gate leakage is read through the zero-volt
-* sources. The wire estimate is 32 rows of 32 pixels at an assumed 40 um
-* pitch plus the column spine, 42 mm at 0.1 fF/um.
+* sources. The row wires are those of design_params.sp.
 VLN   vbn   gan 0
 VLP   vbp   gap 0
 XAN   0     gan 0   0   sg13_lv_nmos w=62259.2u l=0.18u ng=38912
 XAP   vdd   gap vdd vdd sg13_lv_pmos w=77824u l=0.15u ng=38912
-CWN   vbn   0   4.2p
-CWP   vbp   vdd 4.2p
+CWN   vbn   0   {bias_wire}
+CWP   vbp   vdd {bias_wire}
 
 * ------------------------------------------------------------------
 * Current probes

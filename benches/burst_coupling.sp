@@ -4,11 +4,11 @@
 * burst_coupling.sp   array biases under a burst of conversions
 * ------------------------------------------------------------------
 
+.include $ROOT/benches/models/design_params.sp
 .include $ROOT/cells/bias_mirror.sp
 .include $ROOT/cells/array_bias.sp
 
 .param vctrl  = 0.6
-.param pixels = 1024
 
 * constants of the lock search
 .csparam half   = {vdd/2}
@@ -38,8 +38,8 @@ VMN   vbn   pbn   0
 VMP   vbp   pbp   0
 FBN   vbn   0     VMN {pixels - 1}
 FBP   vbp   0     VMP {pixels - 1}
-CWN   vbn   0     4.2p
-CWP   vbp   vdd   4.2p
+CWN   vbn   0     {bias_wire}
+CWP   vbp   vdd   {bias_wire}
 
 VPSRC psrc  0 PULSE(0 {vdd} 1n 50p 50p 7n 20n)
 RPSRC psrc  pdrv 50

@@ -4,6 +4,7 @@
 * rail_sensitivity.sp   pixel line against its own rail offset
 * ------------------------------------------------------------------
 
+.include $ROOT/benches/models/design_params.sp
 .include $ROOT/cells/bias_mirror.sp
 .include $ROOT/cells/array_bias.sp
 
@@ -35,11 +36,11 @@ XBM   vc iref pbias vbnr vbpr vbn vbp vdd 0 bias_mirror
 * Array load
 * ------------------------------------------------------------------
 * The 19,456 starving gates of each kind as in array_bias_mismatch, their
-* channels on the pixel rails, and 42 mm of bias wire at 0.1 fF/um.
+* channels on the pixel rails, and the row wires of design_params.sp.
 XAN   vssp  vbn vssp vssp sg13_lv_nmos w=62259.2u l=0.18u ng=38912
 XAP   vddp  vbp vddp vddp sg13_lv_pmos w=77824u l=0.15u ng=38912
-CWN   vbn   0   4.2p
-CWP   vbp   vdd 4.2p
+CWN   vbn   0   {bias_wire}
+CWP   vbp   vdd {bias_wire}
 
 * ------------------------------------------------------------------
 * Current probes

@@ -39,15 +39,29 @@ XMA2 x0   en   VDD  VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 as=1.160p ad=0.760p ps
 XMA3 x0   CLK  a1   VSS sg13_lv_nmos w=4.00u l=0.13u ng=2 as=1.160p ad=0.760p ps=9.16u pd=4.76u
 XMA4 a1   en   VSS  VSS sg13_lv_nmos w=4.00u l=0.13u ng=2 as=1.160p ad=0.760p ps=9.16u pd=4.76u
 
-* taper of about five a stage up to the 5 pF array load
-XMD1 x1   x0   VDD  VDD sg13_lv_pmos w=36.00u l=0.13u ng=6 as=8.040p ad=6.840p ps=50.68u pd=38.28u
-XMD2 x1   x0   VSS  VSS sg13_lv_nmos w=16.00u l=0.13u ng=4 as=3.840p ad=3.040p ps=25.92u pd=17.52u
-XMD3 x2   x1   VDD  VDD sg13_lv_pmos w=180.00u l=0.13u ng=30 as=35.400p ad=34.200p ps=203.80u pd=191.40u
-XMD4 x2   x1   VSS  VSS sg13_lv_nmos w=84.00u l=0.13u ng=14 as=17.160p ad=15.960p ps=101.72u pd=89.32u
+* Five inverters after the NAND, so that CLKW follows CLK. The array load
+* (30.3 pF, cestdc/design.py) sets the last stage, and the stages before it
+* grow about 3.5 times each from the NAND's output.
+* stage 1, fan-out near six on the NAND
+XMD1  x1   x0   VDD  VDD sg13_lv_pmos w=36.00u l=0.13u ng=6 as=8.040p ad=6.840p ps=50.68u pd=38.28u
+XMD2  x1   x0   VSS  VSS sg13_lv_nmos w=16.00u l=0.13u ng=4 as=3.840p ad=3.040p ps=25.92u pd=17.52u
 
-* final stage sized for CLKW edges under 100 ps on 5 pF at ss_hot (bench
-* clock_insertion), PMOS wider for equal rise and fall
-XMD5 CLKW x2   VDD  VDD sg13_lv_pmos w=960.00u l=0.13u ng=160 as=183.600p ad=182.400p ps=1033.20u pd=1020.80u
-XMD6 CLKW x2   VSS  VSS sg13_lv_nmos w=396.00u l=0.13u ng=66 as=76.440p ad=75.240p ps=433.48u pd=421.08u
+* stage 2, taper 3.2
+XMD3  x2   x1   VDD  VDD sg13_lv_pmos w=120.00u l=0.13u ng=20 as=24.000p ad=22.800p ps=140.00u pd=127.60u
+XMD4  x2   x1   VSS  VSS sg13_lv_nmos w=48.00u l=0.13u ng=8 as=10.320p ad=9.120p ps=63.44u pd=51.04u
+
+* stage 3, taper 3.4
+XMD5  x3   x2   VDD  VDD sg13_lv_pmos w=408.00u l=0.13u ng=68 as=78.720p ad=77.520p ps=446.24u pd=433.84u
+XMD6  x3   x2   VSS  VSS sg13_lv_nmos w=168.00u l=0.13u ng=28 as=33.120p ad=31.920p ps=191.04u pd=178.64u
+
+* stage 4, taper 3.5
+XMD7  x4   x3   VDD  VDD sg13_lv_pmos w=1440.00u l=0.13u ng=240 as=274.800p ad=273.600p ps=1543.60u pd=1531.20u
+XMD8  x4   x3   VSS  VSS sg13_lv_nmos w=600.00u l=0.13u ng=100 as=115.200p ad=114.000p ps=650.40u pd=638.00u
+
+* Last stage sized for CLKW edges under 100 ps at ss_hot on the array load
+* (clock_insertion, 92 ps), PMOS 2.4 times wider for equal rise and fall.
+* It is a taper of 3.7 on stage 4.
+XMD9  CLKW x4   VDD  VDD sg13_lv_pmos w=5280.00u l=0.13u ng=880 as=1004.400p ad=1003.200p ps=5626.80u pd=5614.40u
+XMD10 CLKW x4   VSS  VSS sg13_lv_nmos w=2196.00u l=0.13u ng=366 as=418.440p ad=417.240p ps=2347.48u pd=2335.08u
 
 .ends clock_gate

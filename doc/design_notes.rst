@@ -428,6 +428,29 @@ A 0.6 um sense PMOS gave 62 to 94 ps from photon to HIT over the corners. At 1.2
 51 to 79 ps, which leaves room in the 0.30 LSB latency budget.
 
 
+3.10 The array clock load was six times the bench estimate
+----------------------------------------------------------
+
+CLKW was loaded with 5 pF in every bench. clock_load measured 6.4 to 6.8 fF for an idle pixel and
+7.4 to 8.45 fF for a pixel holding DONE. Row wires of 32 pixels at a 112 um pitch, fed from a
+spine, on Metal3 at 0.183 fF/um add 21.6 pF, so the array presents 30.3 pF. The pixel's load is
+now a design constant (8.5 fF, held above clock_load's figure at every corner by the
+clock_load_design row), and ``benches/models/design_params.sp``, written from
+``cestdc/design.py``, gives every deck the array's load. The whole-circuit benches take the
+array's load less the pixels they simulate. The strobe gate's 5.25 um of CLKW gate misses the
+4 fF row: its NAND input (2.4 um) is sized for the CLKW-to-STROBE delay and the hold loop's gate
+(0.6 um) for the loop's regeneration.
+
+3.11 The clock driver was resized on the array load
+---------------------------------------------------
+
+On 30.3 pF the driver sized for 5 pF gave 234 ps (tt) and 360 ps (ss_hot) CLKW edges. A NAND and
+three inverters tapering about 11 times a stage gave 142 ps at ss_hot, because its inner edges
+were slow. Five inverters growing 3.2 to 3.7 times a stage, the last 5280 um / 2196 um, give 92 ps
+at ss_hot and 43 to 62 ps elsewhere, with 325 ps (tt) to 533 ps (ss_hot, falling) of insertion.
+The clock costs 4.22 uA a pixel at 1 M windows/s (tt), 2.3 uA of it for the array's load and
+1.8 uA for the driver's own charge.
+
 4 Benches
 =========
 

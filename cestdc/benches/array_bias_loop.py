@@ -5,7 +5,7 @@
 import re
 import sys
 
-from cestdc import spice
+from cestdc import design, spice
 from cestdc.benches import run
 from cestdc.benches.wholechip import Corner
 from cestdc.measure import MeasureError
@@ -19,13 +19,13 @@ RUN = 100e-6             # s, each start-up transient
 
 # The array's 19,456 starving gates of each kind (1024 lines of 19 stages)
 # with source, drain and bulk on their rail, as the idle lines hold them,
-# and 42 mm of bias wire at 0.1 fF/um. The probes are starving devices in
+# and the row wires of cestdc/design.py. The probes are starving devices in
 # saturation on each bias, free of mismatch.
 ARRAY_LOAD = [
     "XAN   0     vbn 0   0   sg13_lv_nmos w=62259.2u l=0.18u ng=38912",
     "XAP   vdd   vbp vdd vdd sg13_lv_pmos w=77824u l=0.15u ng=38912",
-    "CWN   vbn   0   4.2p",
-    "CWP   vbp   vdd 4.2p",
+    f"CWN   vbn   0   {design.BIAS_WIRE:.4e}",
+    f"CWP   vbp   vdd {design.BIAS_WIRE:.4e}",
     "EQN1  gqn1  0   vbn  0   1",
     "EQN2  gqn2  0   vbnr 0   1",
     "EQP1  gqp1  0   vbp  0   1",

@@ -19,7 +19,6 @@ REFINE_POINTS = 4           # second sweep inside the bracket
 SEARCH_RUN = 7 * design.PERIOD  # transient at each held VCTRL, whole periods
 SETTLE_CYCLES = 6           # whole circuit from the locked state
 ARRAY_BIAS_LOAD = "50p"     # rest of the array on each bias line
-ARRAY_CLOCK_LOAD = "5p"     # rest of the array on CLKW
 ARRAY_LINE_LOAD = "1p"      # WIN and CLR wires across the array
 LINE_DRIVE = 200            # ohm, WIN and CLR drivers
 LOCAL_DRIVE = 1e3           # ohm, CKEN into the clock gate
@@ -190,7 +189,7 @@ def _snapshot(corner, vctrl):
     lines = _held_dll(corner, "cestdc locked DLL state", control, vctrl)
     lines += ["VCKEN cken 0 0",
               "XGATE clk cken clkw vdd 0 clock_gate",
-              f"CCLKW clkw 0 {ARRAY_CLOCK_LOAD}",
+              _clock_load(1),
               f"VQ vq 0 {VQ}",
               f"VANODE anode 0 {-BREAKDOWN}",
               f"VSSA vssa 0 {GRID_DROP}",
@@ -223,6 +222,11 @@ def pixel_state(state, index):
             for name, value in state.items() if PIXEL_PREFIX.match(name)}
 
 
+def _clock_load(pixels):
+    """CLKW capacitor for the rest of the array beside `pixels` simulated pixels."""
+    return f"CCLKW clkw 0 {design.clock_load_beside(pixels):.4e}"
+
+
 def _pixel(corner, index, t_trigger):
     """Deck lines of pixel `index` with its SPAD, on its own analog supply."""
     q = " ".join(f"q{index}_{k}" for k in range(1, 17))
@@ -239,7 +243,7 @@ def clock_insertion(corner):
     lines += _supplies(corner)
     lines += [f"VCKEN cken 0 {v}",
               "XGATE clk cken clkw vdd 0 clock_gate",
-              f"CCLKW clkw 0 {ARRAY_CLOCK_LOAD}",
+              _clock_load(0),
               f".tran 20p {clock_edge(edge + 1):.4e}",
               f".meas tran insertion trig v(clk) val={v / 2} rise={edge} targ v(clkw) val={v / 2} rise={edge}"]
     return _measured_run(corner, "insertion", lines, ["insertion"])["insertion"]
@@ -333,7 +337,7 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
               *DLL_WITH_ARRAY,
               f"RCKEN cken_drive cken {LOCAL_DRIVE}",
               "XGATE clk cken clkw vdd 0 clock_gate",
-              f"CCLKW clkw 0 {ARRAY_CLOCK_LOAD}",
+              _clock_load(count),
               f"RWIN win_drive win {LINE_DRIVE}",
               f"CWIN win 0 {ARRAY_LINE_LOAD}",
               f"RCLR clr_drive clr {LINE_DRIVE}",

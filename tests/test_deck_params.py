@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------
+# test_deck_params.py   design constants and their deck file
+# ------------------------------------------------------------------
+
+import math
+import re
+
+import pytest
+
+from cestdc import deck_params, design
+from cestdc.benches import wholechip
+
+
+def parameters(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+# ------------------------------------------------------------------
+# Generated file
+# ------------------------------------------------------------------
+
+def test_committed_file_matches_the_design_constants():
+    assert deck_params.TARGET.read_text() == deck_params.render()
+    assert deck_params.main(["--check"]) == 0
+
+
+def test_values_survive_the_round_trip():
+    values = parameters(deck_params.render())
+    assert values["period"] == pytest.approx(2e-9, rel=1e-6)
+    assert values["full"] == 64 and values["pixels"] == 1024
+    assert values["array_clock_load"] == pytest.approx(design.ARRAY_CLOCK_LOAD, rel=1e-5)
+    assert values["pixel_clock_load"] == pytest.approx(design.PIXEL_CLOCK_LOAD, rel=1e-6)
+
+
+def test_small_values_keep_their_sign_and_size():
+    values = parameters(deck_params.render([("a", -2.5e-10, "s"), ("b", 3.03e-11, "F")]))
+    assert values == {"a": -2.5e-10, "b": 3.03e-11}
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, "30p", None, True])
+def test_a_value_that_is_not_a_finite_number_fails(bad):
+    with pytest.raises(ValueError):
+        deck_params.render([("array_clock_load", bad, "F")])
+
+
+def test_a_stale_or_missing_file_is_reported(tmp_path, monkeypatch):
+    stale = tmp_path / "design_params.sp"
+    stale.write_text(deck_params.render([("array_clock_load", 5e-12, "F")]))
+    monkeypatch.setattr(deck_params, "TARGET", stale)
+    assert deck_params.main(["--check"]) == 1
+    stale.unlink()
+    assert deck_params.main(["--check"]) == 1
+
+
+def test_an_unknown_argument_is_refused():
+    assert deck_params.main(["--write"]) == 2
+
+
+# ------------------------------------------------------------------
+# Array clock load
+# ------------------------------------------------------------------
+
+def test_array_load_is_gates_and_row_wires():
+    # 1024 gates of 8.5 fF and 1056 pitches of 112 um at 0.183 fF/um
+    assert design.CLOCK_WIRE == pytest.approx(21.64e-12, rel=1e-3)
+    assert design.ARRAY_CLOCK_LOAD == pytest.approx(8.704e-12 + 21.64e-12, rel=1e-3)
+
+
+def test_simulated_pixels_come_off_the_capacitor():
+    assert design.clock_load_beside(0) == design.ARRAY_CLOCK_LOAD
+    assert design.clock_load_beside(13) == pytest.approx(design.ARRAY_CLOCK_LOAD - 13 * 8.5e-15)
+    assert design.clock_load_beside(3) > design.clock_load_beside(13)
+
+
+@pytest.mark.parametrize("bad", [-1, design.PIXELS + 1])
+def test_a_pixel_count_outside_the_array_fails(bad):
+    with pytest.raises(ValueError):
+        design.clock_load_beside(bad)
+
+
+def test_bench_capacitor_carries_the_design_value():
+    line = wholechip._clock_load(13)
+    name, plus, minus, value = line.split()
+    assert (name, plus, minus) == ("CCLKW", "clkw", "0")
+    assert float(value) == pytest.approx(design.ARRAY_CLOCK_LOAD - 13 * design.PIXEL_CLOCK_LOAD, rel=1e-4)

@@ -63,10 +63,14 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | latch decision, rising against falling node (project row) | within 12 ps | -4.4 (tt), 6.7 (ss_hot), -4.8 (ss_cold), -10.3 (ff_cold), 3.1 ps (ff_hot) | latch_decision |
 | array current against the replica's, leakage included (project row) | within 0.2% | -0.04% (tt, ss_hot, ss_cold), -0.06% (ff_cold), 0.06% (ff_hot) | array_bias_mismatch |
 | array current against the replica's, sigma (project row) | at most 0.5% | 0.34% (30 fixed seeds) | array_bias_mismatch, tt |
-| array servo phase margin (project row) | at least 45 deg | 51.4 (ff_hot) to 96.0 deg (ss_cold) | array_bias_loop |
+| array servo phase margin (project row) | at least 45 deg | 72.8 (tt), 73.7 (ss_hot), 94.0 (ss_cold), 70.9 (ff_cold), 49.2 deg (ff_hot), with the 112 um row wires | array_bias_loop, single runs |
 | lone pixel line against the replica line (project row) | within 0.5% | 1.81% (tt), 0.61% (ss_hot), 0.58% (ss_cold), 3.40% (ff_cold), 3.46% (ff_hot), not met | rail_sensitivity, single runs |
 | array current while every pixel converts at once (project row) | at most 0.2% | 6.57% (tt), 2.93% (ss_hot), 2.85% (ss_cold), 10.50% (ff_cold), 9.26% (ff_hot), not met | burst_coupling, single runs |
 | stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.85 %/mV (tt), 0.65 (ss_hot), 0.76 (ss_cold), 1.01 (ff_cold), 0.85 (ff_hot) | rail_sensitivity, single runs |
+| CLKW gate load of a pixel (project row) | at most 4 fF | 8.00 (tt), 7.47 (ss_hot), 7.44 (ss_cold), 8.40 (ff_cold), 8.45 fF (ff_hot), not met | clock_load, single runs |
+| CLKW edges on 30.3 pF (project row) | at most 100 ps | 62 (tt), 92 (ss_hot), 85 (ss_cold), 43 (ff_cold), 49 ps (ff_hot) | clock_insertion, single runs |
+| clock insertion, CLK to CLKW rising (array offset) | | 325 (tt), 497 (ss_hot), 491 (ss_cold), 231 (ff_cold), 247 ps (ff_hot) | clock_insertion, single runs |
+| clock power a pixel at 1 M windows/s | | 4.22 uA at tt (2.3 uA the array load, 1.8 uA the driver's own charge) | clock_insertion, tt |
 | code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at every corner, one STROBE per window, stale start invalid | conversion; ff_hot from a single run after the CI run's ngspice died on a signal |
 | code error, full window | at most 1 LSB | 1 LSB at three starts (codes 50, 504, 1022) | tdc_full, tt |
 | pixel analog current at 1 M conversions/s | at most 2 uA | 0.66 uA (654 fC a conversion, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt |
@@ -115,7 +119,7 @@ The figures rest on the following assumptions.
 |---|---|
 | SPAD (bench model) | 30 fF cathode capacitance with routing, 10 V breakdown (anode at -10 V, excess bias equal to VDD), 1 kohm series resistance, 40 uA latching current |
 | quench gate bias VQ | 0.2 V |
-| array | 32 x 32 pixels: 50 pF on each array bias line, 5 pF on CLKW, 1 pF on WIN and CLR |
+| array | 32 x 32 pixels at a 112 um pitch, no narrower than the drawn fine line; each row's CLKW, VBN and VBP wires and their spines, 118 mm on Metal3 at 0.183 fF/um (21.6 pF, the OpenROAD flow scripts' ihp-sg13g2 RC table); 8.5 fF of CLKW gate a pixel, so 30.3 pF on CLKW; 19,456 starving gates on each bias line; 1 pF on WIN and CLR; wire resistance not modelled (`cestdc/design.py`) |
 | reference plane of the code | edge 0 at the pixel's CLKW input; the clock insertion delay of the periphery is an array offset given per corner |
 | latency constant t_lat | -200 ps, one value at every corner (`cestdc/design.py`) |
 | rail difference, pixels' starving sources against the legs' rails | at most 0.14 mV with both rails off together, 0.26 mV (ground alone), 0.28 mV (supply alone), from rail_sensitivity (design note 6.10); the whole-circuit benches run every pixel 1 mV off each rail |
