@@ -74,7 +74,8 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
        fastest rail.
      - blocking at fast corners
      - The first FB edge enables the REF flip-flop through its D input.
-     - dll_lock from reset; release stepped through a period at ff_cold and ss_hot (pending)
+     - dll_lock from reset at every corner; ``make rst_release`` steps the release through a
+       period (10.5, 11, 11.5 and 12 ns) at ff_cold (91 to 92 cycles) and ss_hot (89 to 90)
    * - R10
      - A photon from before the window looked like a real photon at the first boundary.
      - minor
@@ -200,8 +201,12 @@ are listed in ``signoff/pending``.
    * - L6
      - The array clock load was half what the pixels present.
      - margin
-     - Open: CLKW load from the pixel netlist and a wire estimate, driver sized on it.
-     - open (``array_clock_load``)
+     - The array's CLKW load (30.3 pF) comes from the pixel's measured gate load and the row
+       wires in ``cestdc/design.py``, every bench takes it from ``design_params.sp``, and the
+       driver was resized on it (design notes 3.10, 3.11). A pixel still presents 7.4 to 8.45 fF
+       against 4 fF, set by the strobe gate.
+     - clock_load (``pixel_clock_load``, listed; ``clock_load_design``) and clock_insertion
+       (``clkw_edge``) at every corner
    * - L7
      - The DLL drew 244.8 uA against 250 uA.
      - margin
@@ -224,8 +229,13 @@ are listed in ``signoff/pending``.
    * - L10
      - The array's rail drop and its own switching were in no budget.
      - margin
-     - The whole-circuit benches run every pixel 1 mV off each rail. Burst coupling is open.
-     - conversion and tdc_full; burst case open (``burst_coupling``)
+     - The whole-circuit benches run every pixel 1 mV off each rail and put three photons in one
+       period. rail_sensitivity measures 0.65 to 1.01 %/mV, so the pixels' starving sources must
+       stay within 0.14 mV of the legs' rails (design note 6.10). A burst of every pixel moves
+       the array current by 2.85 to 10.50% against 0.2%, and the replica's own edges make it
+       run 0.6 to 3.5% faster than a lone pixel (design notes 6.8, 6.9).
+     - rail_sensitivity (``pixel_replica``, listed) and burst_coupling (``burst_coupling``,
+       listed) at every corner; conversion prints the bias excursions
    * - L11
      - Each whole-circuit bench spent 7 to 13 minutes locking the DLL from reset.
      - margin

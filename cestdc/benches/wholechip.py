@@ -18,7 +18,6 @@ SEARCH_CONTROLS = (0.30, 0.38, 0.46, 0.55, 0.65, 0.80, 1.00)   # share of VDD, f
 REFINE_POINTS = 4           # second sweep inside the bracket
 SEARCH_RUN = 7 * design.PERIOD  # transient at each held VCTRL, whole periods
 SETTLE_CYCLES = 6           # whole circuit from the locked state
-ARRAY_BIAS_LOAD = "50p"     # rest of the array on each bias line
 ARRAY_LINE_LOAD = "1p"      # WIN and CLR wires across the array
 LINE_DRIVE = 200            # ohm, WIN and CLR drivers
 LOCAL_DRIVE = 1e3           # ohm, CKEN into the clock gate
@@ -28,10 +27,11 @@ GRID_DROP = 1e-3            # V, on each rail from the replica to the farthest p
 BREAKDOWN = 10              # V, SPAD model; the anode sits this far below ground
 
 
-# DLL with the rest of the array on its bias lines
-DLL_WITH_ARRAY = ["XDLL clk rst iref vctrl vbn vbp vdd 0 dll",
-                  f"CBN vbn 0 {ARRAY_BIAS_LOAD}",
-                  f"CBP vbp vdd {ARRAY_BIAS_LOAD}"]
+# starving gates of one pixel line on each bias (sixteen stages, lead-in and
+# two dummies), each drawn as two fingers
+LINE_GATES = 19
+STARVING_NMOS_W = 3.2       # um, l = 0.18 um
+STARVING_PMOS_W = 4.0       # um, l = 0.15 um
 
 
 @dataclass
@@ -190,6 +190,7 @@ def _snapshot(corner, vctrl):
     lines += ["VCKEN cken 0 0",
               "XGATE clk cken clkw vdd 0 clock_gate",
               _clock_load(1),
+              *_array_bias_load(1),
               f"VQ vq 0 {VQ}",
               f"VANODE anode 0 {-BREAKDOWN}",
               f"VSSA vssa 0 {GRID_DROP}",
@@ -220,6 +221,19 @@ def pixel_state(state, index):
     """.ic entries of pixel `index`, copied from the snapshot's idle pixel 0."""
     return {PIXEL_PREFIX.sub(lambda match: match.group(1) + str(index), name): value
             for name, value in state.items() if PIXEL_PREFIX.match(name)}
+
+
+def _array_bias_load(pixels):
+    """Starving gates of the array beside `pixels` simulated pixels, and the bias wires.
+
+    The gates are real devices, so the servos carry the array's gate leakage
+    in every whole-circuit run and in the snapshot it starts from.
+    """
+    gates = LINE_GATES * (design.PIXELS - pixels)
+    return [f"XAN 0 vbn 0 0 sg13_lv_nmos w={gates * STARVING_NMOS_W:.1f}u l=0.18u ng={2 * gates}",
+            f"XAP vdd vbp vdd vdd sg13_lv_pmos w={gates * STARVING_PMOS_W:.1f}u l=0.15u ng={2 * gates}",
+            f"CWN vbn 0 {design.BIAS_WIRE:.4e}",
+            f"CWP vbp vdd {design.BIAS_WIRE:.4e}"]
 
 
 def _clock_load(pixels):
@@ -334,7 +348,8 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
               f"VQ vq 0 {VQ}",
               f"VANODE anode 0 {-BREAKDOWN}",
               f"VSSA vssa 0 {GRID_DROP}",
-              *DLL_WITH_ARRAY,
+              "XDLL clk rst iref vctrl vbn vbp vdd 0 dll",
+              *_array_bias_load(count),
               f"RCKEN cken_drive cken {LOCAL_DRIVE}",
               "XGATE clk cken clkw vdd 0 clock_gate",
               _clock_load(count),

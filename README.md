@@ -184,6 +184,11 @@ Both misses come from the skew between NMOS and PMOS, which moves the switching 
 the stage and of the latch's input inverter while the mirror keeps the two starving currents in
 their fixed ratio. They are listed in `signoff/pending` (crossed_skew).
 
+`make rst_release` runs dll_lock with the reset released at 10.5, 11, 11.5 and 12 ns, four
+phases of one clock period, at ff_cold and ss_hot. At commit aa9d39b every release locked: 91 to
+92 cycles with 0.16% error at ff_cold and 89 to 90 cycles with 0.41% error at ss_hot. The target
+prints dll_current as missed at those corners, where its row does not apply.
+
 The Python measurements have pytest tests in `tests/`, and the logic has a self-checking Icarus
 testbench, run with
 `iverilog -g2012 -s logic_tb -o build/logic/logic_tb.vvp benches/logic/logic_tb.sv rtl/*.sv && vvp -n build/logic/logic_tb.vvp`.
