@@ -185,7 +185,8 @@ the stage and of the latch's input inverter while the mirror keeps the two starv
 their fixed ratio. They are listed in `signoff/pending` (crossed_skew).
 
 `make rst_release` runs dll_lock with the reset released at 10.5, 11, 11.5 and 12 ns, four
-phases of one clock period, at ff_cold and ss_hot. At commit aa9d39b every release locked: 91 to
+phases of one clock period, at ff_cold and ss_hot. On the DLL of commit 24be070, which later
+commits leave unchanged, every release locked: 91 to
 92 cycles with 0.16% error at ff_cold and 89 to 90 cycles with 0.41% error at ss_hot. The target
 prints dll_current as missed at those corners, where its row does not apply.
 
