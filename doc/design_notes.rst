@@ -586,8 +586,13 @@ afterwards (1 LSB). An earlier run at ff_cold had died the same way once. The be
 call now starts a run killed by a signal once more and writes that into the run's log, and a
 second kill fails the bench. In the clean-clone run at commit b56d83a both runs at ff_hot died
 the same way, each 15 s in, with a general protection fault at one code address of ngspice,
-while single runs of the bench at ff_hot, with an empty HOME too, ran through. The cause is not
-found, and the row stays listed.
+while single runs of the bench at ff_hot, with an empty HOME too, ran through. The kernel log
+shows the same fault twice more during the CI run of commit 24be070. The CI's own deck, rerun in
+its clone with the CI's environment, with environment strings of 16 different lengths, with
+stdin closed and with a busy loop on the same core, ran past the point of the fault every time,
+and its resident size stays near 0.5 GB. The fault lies in a list search of ngspice (a string
+compare that walks a linked list), which suggests memory that ngspice overwrote or freed
+earlier. The cause is not found, and the row stays listed.
 
 5 Delay-locked loop
 ===================
