@@ -26,15 +26,16 @@ XBM   vc iref pbias vbnr vbpr vbn vbp vdd 0 bias_mirror
 * ------------------------------------------------------------------
 * Array load
 * ------------------------------------------------------------------
-* The 19,456 starving gates of each kind (1024 lines of 19 stages), source,
-* drain and bulk on their rail, as the idle lines hold them, drawn as one
-* device of 38,912 fingers (110 pF of NMOS and 116 pF of PMOS gate at tt,
-* read by an ac run). Their gate leakage is read through the zero-volt
+* The 20,480 starving gates of each kind (the line's 19 cells and the
+* strobe gate's arm in each of 1024 pixels), source, drain and bulk on
+* their rail, as the idle lines hold them, drawn as one device of 40,960
+* fingers (about 116 pF of NMOS and 122 pF of PMOS gate at tt, scaled
+* from an ac run of 19,456). Their gate leakage is read through the zero-volt
 * sources. The row wires are those of design_params.sp.
 VLN   vbn   gan 0
 VLP   vbp   gap 0
-XAN   0     gan 0   0   sg13_lv_nmos w=62259.2u l=0.18u ng=38912
-XAP   vdd   gap vdd vdd sg13_lv_pmos w=77824u l=0.15u ng=38912
+XAN   0     gan 0   0   sg13_lv_nmos w=65536u l=0.18u ng=40960
+XAP   vdd   gap vdd vdd sg13_lv_pmos w=81920u l=0.15u ng=40960
 CWN   vbn   0   {bias_wire}
 CWP   vbp   vdd {bias_wire}
 

@@ -28,10 +28,10 @@ XBM   vc iref pbias vbnr vbpr vbn vbp vdd 0 bias_mirror
 * ------------------------------------------------------------------
 * Array
 * ------------------------------------------------------------------
-* One pixel line draws its bias currents through VMN and VMP, and the
+* One pixel draws its bias currents through VMN and VMP, and the
 * current-controlled sources draw the same current again for each of the
-* other pixels. Every line is then loaded, switched and leaking like the
-* simulated one, so no separate gate load is placed. The array is taken as
+* other pixels. Every pixel's line and bias feed is then loaded, switched
+* and leaking like the simulated one, so no separate gate load is placed. The array is taken as
 * one node because a burst that reaches every pixel moves every part of a
 * bias wire alike, and the wire resistance then carries no current.
 VMN   vbn   pbn   0
@@ -48,9 +48,14 @@ XPD1N pdrvb pdrv  0   0   sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.
 XPD2P phit  pdrvb vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XPD2N phit  pdrvb 0   0   sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-XPIX  phit ptref ptfb p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 0 pbn pbp vdd 0 fine_line
+XPIX  phit ptref ptfb p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 0 pln plp vdd 0 fine_line
 CPREF ptref 0 2f
 CPFB  ptfb  0 2f
+
+* bias feed of the line, as in pixel.sp
+XRBN  pbn   pln   0   rhigh w=0.5u l=370u
+XRBP  pbp   plp   0   rhigh w=0.5u l=370u
+XCB   pln   plp   cap_cmim w=3.5u l=3.5u
 
 * ------------------------------------------------------------------
 * Current probes

@@ -35,10 +35,15 @@ XBM   vc iref pbias vbnr vbpr vbn vbp vdd 0 bias_mirror
 * ------------------------------------------------------------------
 * Array load
 * ------------------------------------------------------------------
-* The 19,456 starving gates of each kind as in array_bias_mismatch, their
-* channels on the pixel rails, and the row wires of design_params.sp.
-XAN   vssp  vbn vssp vssp sg13_lv_nmos w=62259.2u l=0.18u ng=38912
-XAP   vddp  vbp vddp vddp sg13_lv_pmos w=77824u l=0.15u ng=38912
+* The 20,480 starving gates of each kind as in array_bias_mismatch, their
+* channels on the pixel rails, and the 1024 pixels' bias capacitors as one,
+* all behind the pixels' bias feeds in parallel, and the row wires of
+* design_params.sp.
+XRAN  vbn   van vssp rhigh w=0.5u l=370u m=1024
+XRAP  vbp   vap vssp rhigh w=0.5u l=370u m=1024
+XAN   vssp  van vssp vssp sg13_lv_nmos w=65536u l=0.18u ng=40960
+XAP   vddp  vap vddp vddp sg13_lv_pmos w=81920u l=0.15u ng=40960
+XAC   van   vap cap_cmim w=112u l=112u
 CWN   vbn   0   {bias_wire}
 CWP   vbp   vdd {bias_wire}
 
@@ -83,9 +88,14 @@ XPD1N pdrvb pdrv  vssp vssp sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=
 XPD2P phit  pdrvb vddp vddp sg13_lv_pmos w=1.00u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XPD2N phit  pdrvb vssp vssp sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
-XPIX  phit ptref ptfb p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 vssp vbn vbp vddp vssp fine_line
+XPIX  phit ptref ptfb p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 vssp pln plp vddp vssp fine_line
 CPREF ptref vssp 2f
 CPFB  ptfb  vssp 2f
+
+* bias feed of the line, as in pixel.sp
+XRBN  vbn   pln   vssp rhigh w=0.5u l=370u
+XRBP  vbp   plp   vssp rhigh w=0.5u l=370u
+XCB   pln   plp   cap_cmim w=3.5u l=3.5u
 
 .control
 set num_threads=1

@@ -93,7 +93,7 @@ XN2   TN    n2    VDD   VDD sg13_lv_pmos w=12.0u l=24u
 XN2S  TN    nbias VSS   VSS sg13_lv_nmos w=4.80u l=8.00u
 
 * Compensation. The Miller capacitor makes the servo an integrator that
-* crosses over (27 to 56 kHz) below the array node pole, so a lighter load
+* crosses over (13 to 39 kHz) below the array node pole, so a lighter load
 * only adds margin. The resistor, about twice 1/gm of the second stage, only
 * moves the right-half-plane zero out. At 600 kohm its zero cancelled the
 * node pole, and a 50 pF load then oscillated. 1.9 pF on TN holds the
@@ -101,7 +101,7 @@ XN2S  TN    nbias VSS   VSS sg13_lv_nmos w=4.80u l=8.00u
 * without it.
 XCNT  TN    VSS   cap_cmim w=36u l=36u
 XRNZ  TN    ncz   VSS   rhigh w=0.5u l=48u
-XCN   ncz   no1   cap_cmim w=128u l=128u
+XCN   ncz   no1   cap_cmim w=150u l=150u
 
 * ------------------------------------------------------------------
 * P leg
@@ -158,6 +158,6 @@ XP2   TP    p2    VDD   VDD sg13_lv_pmos w=12.0u l=24u
 XP2S  TP    nbias VSS   VSS sg13_lv_nmos w=4.80u l=8.00u
 XCPT  TP    VSS   cap_cmim w=36u l=36u
 XRPZ  TP    pcz   VSS   rhigh w=0.5u l=48u
-XCP   pcz   po1   cap_cmim w=148u l=148u
+XCP   pcz   po1   cap_cmim w=175u l=175u
 
 .ends array_bias

@@ -2,18 +2,26 @@
 * strobe_gate.sp   one-strobe gate of the pixel
 * ------------------------------------------------------------------
 
-.subckt strobe_gate HIT WIN CLKW CLR EN STROBE VDD VSS
+.subckt strobe_gate HIT WIN CLKW CLR EN STROBE VBN VBP VDD VSS
 
 * ------------------------------------------------------------------
-* Arm: HIT . WIN . !STROBE
+* Arm: HIT . WIN . !STROBE, starved
 * ------------------------------------------------------------------
-XMa1 armb  HIT     VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMa2 armb  WIN     VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMa3 armb  strobeb VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-* HIT at the top of the stack sets the decision instant, so it gets the widest device
+* The arm gate is starved from the line's own biases, so its delay holds
+* over the corners as the lead-in's does and makes up the locked part of the
+* boundary offset. Its starving devices are the line stage's, which carry
+* the line's current.
+XMa7 ap    VBP     VDD   VDD sg13_lv_pmos w=4.00u l=0.15u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMa8 an    VBN     VSS   VSS sg13_lv_nmos w=3.20u l=0.18u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.96u
+* HIT PMOS small: it only restores armb, and HIT also drives the lead-in
+XMa1 armb  HIT     ap    VDD sg13_lv_pmos w=0.45u l=0.13u as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+* WIN and !STROBE are static during a conversion
+XMa2 armb  WIN     ap    VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMa3 armb  strobeb ap    VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* wide, so that the stack adds little to the starving device
 XMa4 armb  HIT     arm1  VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMa5 arm1  WIN     arm2  VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XMa6 arm2  strobeb VSS   VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
+XMa6 arm2  strobeb an    VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 
 * ------------------------------------------------------------------
 * Decision latch, transparent while CLKW is low
@@ -49,13 +57,17 @@ XMk4 latch clkwb hold  VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1
 XMr1 clrb    CLR     VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMr2 clrb    CLR     VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 
-XMs1 sp      EN      VDD  VDD sg13_lv_pmos w=1.00u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
-XMs2 sp      CLKW    VDD  VDD sg13_lv_pmos w=1.00u l=0.13u as=0.290p ad=0.290p ps=2.58u pd=2.58u
+* the pull-up only restores strobeb after CLR
+XMs1 sp      EN      VDD  VDD sg13_lv_pmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMs2 sp      CLKW    VDD  VDD sg13_lv_pmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMs3 strobeb STROBE  sp   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMs4 strobeb clrb    sp   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-* CLKW is the late input, next to the output
-XMs5 strobeb CLKW    s1   VSS sg13_lv_nmos w=2.40u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
-XMs6 s1      EN      VSS  VSS sg13_lv_nmos w=2.40u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u
+* CLKW is the late input, next to the output. The pull-down is narrow on
+* purpose: the strobe delay it sets grows at ss as the sense latches' lag
+* does, which holds the in-pixel latency within its spread, and XMs5 is most
+* of the pixel's CLKW load.
+XMs5 strobeb CLKW    s1   VSS sg13_lv_nmos w=1.15u l=0.13u as=0.3335p ad=0.3335p ps=2.88u pd=2.88u
+XMs6 s1      EN      VSS  VSS sg13_lv_nmos w=1.15u l=0.13u as=0.3335p ad=0.3335p ps=2.88u pd=2.88u
 XMs7 strobeb STROBE  s2   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 XMs8 s2      clrb    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 

@@ -12,9 +12,9 @@ COLUMNS = 32
 PIXELS  = ROWS * COLUMNS   # one periphery serves the whole array
 
 # Latency from the SPAD trigger to the code's zero, against edge 0 at the
-# pixel's CLKW input. One value for every corner and bench. The twelve
-# conversion starts put the zero at -197.5 ps at tt, ss_hot and ff_hot.
-T_LAT   = -200e-12   # s
+# pixel's CLKW input. One value for every corner and bench, in the middle of
+# what boundary_offset finds: -211.5 ps (ss_hot) to -178.9 ps (ff_hot).
+T_LAT   = -195e-12   # s
 
 # Conversion rate of the power figure
 RATE    = 1e6        # conversions/s
@@ -23,8 +23,8 @@ RATE    = 1e6        # conversions/s
 # Array clock load
 # ------------------------------------------------------------------
 # CLKW gate load of one pixel, at or above what clock_load measures at
-# every corner: 8.45 fF at ff_hot with DONE held, 6.4 fF at ss idle
-PIXEL_CLOCK_LOAD = 8.5e-15      # F
+# every corner: 5.57 fF at ff_hot with DONE held, 4.90 fF at ss_cold
+PIXEL_CLOCK_LOAD = 5.6e-15      # F
 
 # Row wires. The pixels are taken as square and no narrower than the drawn
 # fine line (110.7 um, README.md, 1 Block diagram). Each row has its own

@@ -57,6 +57,53 @@ within 1 LSB. The wider loop adds about 57 fC to a conversion (tdc_full at tt,
 532 fC against 475 fC).
 
 
+1.6 The boundary offset was negative at every corner
+----------------------------------------------------
+
+The first boundary_offset run (one pixel at the held lock point, the photon bisected through a
+CLKW edge) gave b from -0.66 LSB (ff_cold) to -0.11 LSB (ss_cold), and -0.49 LSB at tt. The
+sense latches read the line 180 ps (tt) to 255 ps (ss) before STROBE crosses half the supply,
+because their input inverter charges node A slowly from the starved ramp, so the sampling
+instant lay before the CLKW edge while the decision needed HIT 100 to 160 ps ahead of it. Four
+changes were tried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - starved copy of a line stage and an inverter ahead of the NAND3, latch loop rebuilt
+     - at ss_cold HIT to EN took about 410 ps and EN rose after the CLKW edge
+   * - arm NAND3 starved by the line stage's own starving devices, NAND pull-down 1.2 um
+     - b 0.73 (ff_cold) and 0.79 LSB (ss_cold), latency -0.16 LSB at ss_cold
+   * - starving devices 1.5 and 1.25 times wider
+     - smaller b, but at ss_cold EN rose after the edge for photons up to 300 ps ahead of it
+   * - the second, with the strobe NAND at 1.15 um and the HIT PMOS at 0.45 um
+     - b 0.61 to 0.76 LSB, unlocked part 75 to 94 ps, latency within 0.13 LSB of t_lat
+
+The last is in place. The arm gate's starving devices sit on the pixel's own bias nodes behind
+the feeds of note 6.11.
+
+1.7 The in-pixel latency was early and spread over the corners
+--------------------------------------------------------------
+
+The same first run put the line zero at -211 to -270 ps against the CLKW edge, a spread of 0.48
+LSB around -240 ps, against the one t_lat of -200 ps, because the front end and the latches'
+lag both slow down at ss while the strobe path did not follow them. The strobe NAND's pull-down
+was narrowed from 2.4 to 1.15 um and its pull-up from 1.0 to 0.5 um, which moves CLKW to STROBE
+from 106 to 141 ps at tt, from about 165 to 225 ps at ss and from about 76 to 100 ps at ff. The
+zero now lies between -214 and -184 ps, and the gate's CLKW gate width fell from 5.25 to 3.5 um.
+
+1.8 A photon just ahead of the capture boundary is strobed late
+---------------------------------------------------------------
+
+With b in the upper half of the LSB, a photon 10 ps ahead of the capture boundary meets the
+decision latch as it closes, and EN, and so STROBE, comes 53 ps (ff) to 312 ps (ss_cold) late.
+The latches then read stage 1 as passed (m = 1 at tt and ff, up to 3 at ss_cold) for photons
+that close to the boundary, which no row judges yet. A faster path from the decision latch to
+EN would let wider arm starving devices bring b down to about 0.3 to 0.4 LSB. The case is
+listed (late_strobe).
+
 2 Fine line
 ===========
 
@@ -913,3 +960,54 @@ must therefore stay within 0.14 mV of the legs' rails when both rails are off to
 off each rail, seven times that, and still give 1 LSB, which the code error row tolerates but the
 linearity budget does not. The starving sources therefore need rails of their own that carry only
 the lines' current and are referred to the legs' rails at the periphery.
+
+6.11 Each pixel takes its biases through its own feed
+------------------------------------------------------
+
+While a line converts, one transition is always in flight, so its bias nodes hold a plateau of
+about +3 mV (VBN) and -3.5 mV (VBP) at tt for the whole conversion. The replica's leg diodes let
+that kick decay within about 3 ns, while a pixel on the array node got no kick at all (note 6.9),
+and a burst put every pixel's kick onto the array node (note 6.8). Each pixel now takes VBN and
+VBP through 1.1 Mohm feeds (rhigh, 0.5 um by 370 um) with 18 fF of MIM across its two bias nodes,
+so a line's kick stays on its own nodes for about 160 ns and reaches the array only low-pass
+filtered. The capacitor scales the held kick down to the replica's decaying one. The kicks on
+VBN and VBP have opposite signs, so one capacitor across the nodes counts about twice for the
+kick and loads each servo with about half as much. The trials, at tt unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - burst_current_pct
+     - pixel_replica_pct
+   * - no feed (as in note 6.8)
+     - 6.57
+     - 1.81
+   * - 110 kohm feed in the pixel
+     - 3.70
+     - -0.70
+   * - 110 kohm in the pixel and in the replica's feed
+     - not run
+     - 0.02, but dll_lock rang with 25% overshoot and took 189 cycles
+   * - 1.1 Mohm feed
+     - 0.50
+     - -0.51
+   * - 1.1 Mohm and 2 x 2 um MOS capacitors to each rail
+     - 0.39
+     - 0.09, but the servo margin fell to 44.0 deg at ff_hot
+   * - 1.1 Mohm and 18 fF of MIM across the nodes (in place)
+     - 0.41
+     - -0.01
+
+These trials used the 4.2 pF bias wire of the earlier 40 um pitch. The feed carries the pixel's
+gate leakage (about 0.1 nA at ff_hot, 0.1 mV), and its node holds about 0.17 mV rms of kT/C
+noise that changes over about 160 ns, roughly 0.2% of the stage current from one conversion to
+the next, which belongs in the jitter estimate. The two resistors take about 190 um2 of a pixel.
+
+6.12 The feeds and row wires cost the servos their margin
+---------------------------------------------------------
+
+With the 21.6 pF row wires and the feeds and capacitors of note 6.11 on the array nodes,
+array_bias_loop gave 44.6 deg at ff_hot. The Miller capacitors were enlarged from 128 to 150 um
+(N) and from 148 to 175 um (P) square, which lowers the crossover, and the margin at ff_hot came
+back to 52.2 deg. The servos now need about 46 us (tt) to 63 us (ff_hot) after power-up.

@@ -224,7 +224,7 @@ are listed in ``signoff/pending``.
        carry the array's gate leakage.
      - blocking
      - No series resistor is used. The array servos supply the array's gate leakage, which
-       array_bias_mismatch loads on the array nodes (19,456 starving gates of each kind).
+       array_bias_mismatch loads on the array nodes (20,480 starving gates of each kind).
      - ``array_bias_error``, leakage included, at every corner
    * - L10
      - The array's rail drop and its own switching were in no budget.

@@ -10,11 +10,29 @@
 * ------------------------------------------------------------------
 XFRONT  SPAD VQ HIT VDDA VSS spad_frontend
 XLINE   HIT TAP0 TAP16 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
-+       DONE VBN VBP VDDA VSS fine_line
-* The decision takes HIT itself, one lead-in delay ahead of the line zero, so
-* the boundary offset is the gate delays less one locked stage delay. The held
-* STROBE is the DONE flag.
-XGATE   HIT WIN CLKW CLR EN DONE VDDA VSS strobe_gate
++       DONE VBN_LINE VBP_LINE VDDA VSS fine_line
+
+* The decision takes HIT through an arm gate starved from the line's biases,
+* so the boundary offset is the plain gate delays plus that locked delay less
+* the lead-in's. The held STROBE is the DONE flag.
+XGATE   HIT WIN CLKW CLR EN DONE VBN_LINE VBP_LINE VDDA VSS strobe_gate
+
+* ------------------------------------------------------------------
+* Bias feed of the line
+* ------------------------------------------------------------------
+* Each starving transition couples charge onto the line's bias gates. The
+* 1.1 Mohm feeds (about 160 ns with the line's gates and the capacitor) keep
+* that charge on the pixel's own nodes while the line converts, so a burst
+* of conversions reaches the array biases only low-pass filtered.
+XRBN    VBN      VBN_LINE VSS  rhigh w=0.5u l=370u
+XRBP    VBP      VBP_LINE VSS  rhigh w=0.5u l=370u
+
+* The replica's own kick decays through its leg diodes within the
+* conversion, while the pixel's is held. The capacitor scales the held kick
+* down to the replica's mean one. The two kicks have opposite signs, so it
+* is placed across the nodes, where it counts about twice, to keep the load
+* on the array servos small.
+XCB     VBN_LINE VBP_LINE cap_cmim w=3.5u l=3.5u
 
 * ------------------------------------------------------------------
 * Loads (estimates until the pixel is drawn)

@@ -66,9 +66,9 @@ def test_an_unknown_argument_is_refused():
 # ------------------------------------------------------------------
 
 def test_array_load_is_gates_and_row_wires():
-    # 1024 gates of 8.5 fF and 1056 pitches of 112 um at 0.183 fF/um
+    # 1024 gates of 5.6 fF and 1056 pitches of 112 um at 0.183 fF/um
     assert design.CLOCK_WIRE == pytest.approx(21.64e-12, rel=1e-3)
-    assert design.ARRAY_CLOCK_LOAD == pytest.approx(8.704e-12 + 21.64e-12, rel=1e-3)
+    assert design.ARRAY_CLOCK_LOAD == pytest.approx(5.734e-12 + 21.64e-12, rel=1e-3)
 
 
 def test_simulated_pixels_come_off_the_capacitor():

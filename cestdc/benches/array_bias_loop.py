@@ -17,13 +17,18 @@ RESET_HOLD = 20e-6       # s, VCTRL on VDD as the reset holds it
 RELEASE = 0.4e-6         # s, VCTRL from VDD to the lock point after reset
 RUN = 100e-6             # s, each start-up transient
 
-# The array's 19,456 starving gates of each kind (1024 lines of 19 stages)
-# with source, drain and bulk on their rail, as the idle lines hold them,
-# and the row wires of cestdc/design.py. The probes are starving devices in
-# saturation on each bias, free of mismatch.
+# The array's 20,480 starving gates of each kind (the line's 19 cells and the
+# strobe gate's arm in each of 1024 pixels) with source, drain and bulk on
+# their rail, as the idle lines hold them,
+# and the 1024 pixels' bias capacitors as one, all behind the pixels' bias
+# feeds in parallel, and the row wires of cestdc/design.py. The probes are
+# starving devices in saturation on each bias, free of mismatch.
 ARRAY_LOAD = [
-    "XAN   0     vbn 0   0   sg13_lv_nmos w=62259.2u l=0.18u ng=38912",
-    "XAP   vdd   vbp vdd vdd sg13_lv_pmos w=77824u l=0.15u ng=38912",
+    "XRAN  vbn   van 0   rhigh w=0.5u l=370u m=1024",
+    "XRAP  vbp   vap 0   rhigh w=0.5u l=370u m=1024",
+    "XAN   0     van 0   0   sg13_lv_nmos w=65536u l=0.18u ng=40960",
+    "XAP   vdd   vap vdd vdd sg13_lv_pmos w=81920u l=0.15u ng=40960",
+    "XAC   van   vap cap_cmim w=112u l=112u",
     f"CWN   vbn   0   {design.BIAS_WIRE:.4e}",
     f"CWP   vbp   vdd {design.BIAS_WIRE:.4e}",
     "EQN1  gqn1  0   vbn  0   1",

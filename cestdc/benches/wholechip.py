@@ -27,9 +27,9 @@ GRID_DROP = 1e-3            # V, on each rail from the replica to the farthest p
 BREAKDOWN = 10              # V, SPAD model; the anode sits this far below ground
 
 
-# starving gates of one pixel line on each bias (sixteen stages, lead-in and
-# two dummies), each drawn as two fingers
-LINE_GATES = 19
+# starving gates of one pixel on each bias (sixteen stages, lead-in, two
+# dummies and the strobe gate's arm), each drawn as two fingers
+LINE_GATES = 20
 STARVING_NMOS_W = 3.2       # um, l = 0.18 um
 STARVING_PMOS_W = 4.0       # um, l = 0.15 um
 
@@ -224,14 +224,19 @@ def pixel_state(state, index):
 
 
 def _array_bias_load(pixels):
-    """Starving gates of the array beside `pixels` simulated pixels, and the bias wires.
+    """Starving gates and bias feeds of the array beside `pixels` simulated pixels, and the bias wires.
 
     The gates are real devices, so the servos carry the array's gate leakage
-    in every whole-circuit run and in the snapshot it starts from.
+    in every whole-circuit run and in the snapshot it starts from. The feeds
+    and capacitors are those of pixel.sp, in parallel.
     """
-    gates = LINE_GATES * (design.PIXELS - pixels)
-    return [f"XAN 0 vbn 0 0 sg13_lv_nmos w={gates * STARVING_NMOS_W:.1f}u l=0.18u ng={2 * gates}",
-            f"XAP vdd vbp vdd vdd sg13_lv_pmos w={gates * STARVING_PMOS_W:.1f}u l=0.15u ng={2 * gates}",
+    rest = design.PIXELS - pixels
+    gates = LINE_GATES * rest
+    return [f"XRAN vbn van 0 rhigh w=0.5u l=370u m={rest}",
+            f"XRAP vbp vap 0 rhigh w=0.5u l=370u m={rest}",
+            f"XAN 0 van 0 0 sg13_lv_nmos w={gates * STARVING_NMOS_W:.1f}u l=0.18u ng={2 * gates}",
+            f"XAP vdd vap vdd vdd sg13_lv_pmos w={gates * STARVING_PMOS_W:.1f}u l=0.15u ng={2 * gates}",
+            f"XAC van vap cap_cmim w=3.5u l=3.5u m={rest}",
             f"CWN vbn 0 {design.BIAS_WIRE:.4e}",
             f"CWP vbp vdd {design.BIAS_WIRE:.4e}"]
 

@@ -28,7 +28,10 @@ inverter's threshold. The latches stay open while the edge runs and close on the
 edge. STROBE is held until CLR and is the pixel's DONE flag. The fine line is drawn as one row of
 nineteen identical cells (left dummy, lead-in, sixteen stages, end dummy), 110.7 um by 9.6 um,
 and every bench simulates its extracted netlist, the DLL's replica included. A line cell has 18
-transistors and a pixel 373.
+transistors and a pixel 375. Each pixel takes VBN and VBP through its own 1.1 Mohm feeds, with
+18 fF across its two bias nodes, so a converting line's kick on its starving gates stays on the
+pixel's own nodes as it does on the replica's legs (design note 6.11). The strobe gate's arm is
+starved from the same nodes, which makes up the locked part of the boundary offset.
 
 The replica line runs at half the clock rate from a divide-by-two whose output is high for one
 period, and each of its edges has its own PFD, charge pump and replica buffer, so the loop still
@@ -63,22 +66,25 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | latch decision, rising against falling node (project row) | within 12 ps | -4.4 (tt), 6.7 (ss_hot), -4.8 (ss_cold), -10.3 (ff_cold), 3.1 ps (ff_hot) | latch_decision |
 | array current against the replica's, leakage included (project row) | within 0.2% | -0.04% (tt, ss_hot, ss_cold), -0.06% (ff_cold), 0.06% (ff_hot) | array_bias_mismatch |
 | array current against the replica's, sigma (project row) | at most 0.5% | 0.34% (30 fixed seeds) | array_bias_mismatch, tt |
-| array servo phase margin (project row) | at least 45 deg | 72.8 (tt), 73.7 (ss_hot), 94.0 (ss_cold), 70.9 (ff_cold), 49.2 deg (ff_hot), with the 112 um row wires | array_bias_loop, single runs |
-| lone pixel line against the replica line (project row) | within 0.5% | 1.81% (tt), 0.61% (ss_hot), 0.58% (ss_cold), 3.40% (ff_cold), 3.46% (ff_hot), not met | rail_sensitivity, single runs |
-| array current while every pixel converts at once (project row) | at most 0.2% | 6.57% (tt), 2.93% (ss_hot), 2.85% (ss_cold), 10.50% (ff_cold), 9.26% (ff_hot), not met | burst_coupling, single runs |
-| stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.85 %/mV (tt), 0.65 (ss_hot), 0.76 (ss_cold), 1.01 (ff_cold), 0.85 (ff_hot) | rail_sensitivity, single runs |
-| CLKW gate load of a pixel (project row) | at most 4 fF | 8.00 (tt), 7.47 (ss_hot), 7.44 (ss_cold), 8.40 (ff_cold), 8.45 fF (ff_hot), not met | clock_load, single runs |
-| CLKW edges on 30.3 pF (project row) | at most 100 ps | 62 (tt), 92 (ss_hot), 85 (ss_cold), 43 (ff_cold), 49 ps (ff_hot) | clock_insertion, single runs |
-| clock insertion, CLK to CLKW rising (array offset) | | 325 (tt), 497 (ss_hot), 491 (ss_cold), 231 (ff_cold), 247 ps (ff_hot) | clock_insertion, single runs |
-| clock power a pixel at 1 M windows/s | | 4.22 uA at tt (2.3 uA the array load, 1.8 uA the driver's own charge) | clock_insertion, tt |
+| array servo phase margin (project row) | at least 45 deg | 74.5 (tt), 74.6 (ss_hot), 94.9 (ss_cold), 73.6 (ff_cold), 51.7 deg (ff_hot) | array_bias_loop, single runs |
+| lone pixel line against the replica line (project row) | within 0.5% | -0.01% (tt), 0.01% (ss_hot), -0.02% (ss_cold), -0.18% (ff_cold), -0.04% (ff_hot) | rail_sensitivity, single runs |
+| array current while every pixel converts at once (project row) | at most 0.2% | 0.26% (tt), 0.12% (ss_hot), 0.10% (ss_cold), 0.54% (ff_cold), 0.60% (ff_hot), not met at tt and ff | burst_coupling, single runs |
+| stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.84 %/mV (tt), 0.65 (ss_hot), 0.76 (ss_cold), 1.00 (ff_cold), 0.84 (ff_hot) | rail_sensitivity, single runs |
+| CLKW gate load of a pixel (project row) | at most 4 fF | 5.23 (tt), 4.93 (ss_hot), 4.90 (ss_cold), 5.55 (ff_cold), 5.57 fF (ff_hot), not met | clock_load, single runs |
+| CLKW edges on 27.4 pF (project row) | at most 100 ps | 58 (tt), 87 (ss_hot), 81 (ss_cold), 41 (ff_cold), 46 ps (ff_hot) | clock_insertion, single runs |
+| clock insertion, CLK to CLKW rising (array offset) | | 323 (tt), 493 (ss_hot), 488 (ss_cold), 229 (ff_cold), 245 ps (ff_hot) | clock_insertion, single runs |
+| clock power a pixel at 1 M windows/s | | 4.00 uA at tt, 3.52 to 4.59 uA over the corners | clock_insertion, single runs |
+| coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.72 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot); 85 ps unlocked at tt | boundary_offset, single runs |
+| line zero against t_lat = -195 ps (project row) | within 0.15 LSB | 0.03 (tt), -0.13 (ss_hot), -0.13 (ss_cold), 0.08 (ff_cold), 0.13 LSB (ff_hot) | boundary_offset, single runs |
 | code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at every corner, one STROBE per window, stale start invalid | conversion; ff_hot from a single run after the CI run's ngspice died on a signal |
 | code error, full window | at most 1 LSB | 1 LSB at three starts (codes 50, 504, 1022) | tdc_full, tt |
 | pixel analog current at 1 M conversions/s | at most 2 uA | 0.66 uA (654 fC a conversion, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt |
 | DNL, INL, jitter, model agreement | model rows | the model is not built yet | |
 | logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
-The array servos draw 28.3 uA at tt and need 38 us after power-up and 40 us after the reset's
-release to bring the array current within 0.2% of the replica's (array_bias_loop, tt). The
+The array servos draw 28.3 uA at tt and need 46 us after power-up and 53 us after the reset's
+release to bring the array current within 0.2% of the replica's (array_bias_loop, tt; up to
+69 us at ss_cold). The
 replica line switches 188 fC an edge at tt and now runs at half the clock rate.
 
 ## 3 Ports
@@ -119,9 +125,9 @@ The figures rest on the following assumptions.
 |---|---|
 | SPAD (bench model) | 30 fF cathode capacitance with routing, 10 V breakdown (anode at -10 V, excess bias equal to VDD), 1 kohm series resistance, 40 uA latching current |
 | quench gate bias VQ | 0.2 V |
-| array | 32 x 32 pixels at a 112 um pitch, no narrower than the drawn fine line; each row's CLKW, VBN and VBP wires and their spines, 118 mm on Metal3 at 0.183 fF/um (21.6 pF, the OpenROAD flow scripts' ihp-sg13g2 RC table); 8.5 fF of CLKW gate a pixel, so 30.3 pF on CLKW; 19,456 starving gates on each bias line; 1 pF on WIN and CLR; wire resistance not modelled (`cestdc/design.py`) |
+| array | 32 x 32 pixels at a 112 um pitch, no narrower than the drawn fine line; each row's CLKW, VBN and VBP wires and their spines, 118 mm on Metal3 at 0.183 fF/um (21.6 pF, the OpenROAD flow scripts' ihp-sg13g2 RC table); 5.6 fF of CLKW gate a pixel, so 27.4 pF on CLKW; 20,480 starving gates behind the pixels' feeds on each bias line; 1 pF on WIN and CLR; wire resistance not modelled (`cestdc/design.py`) |
 | reference plane of the code | edge 0 at the pixel's CLKW input; the clock insertion delay of the periphery is an array offset given per corner |
-| latency constant t_lat | -200 ps, one value at every corner (`cestdc/design.py`) |
+| latency constant t_lat | -195 ps, one value at every corner, in the middle of the line zeros that boundary_offset finds (`cestdc/design.py`) |
 | rail difference, pixels' starving sources against the legs' rails | at most 0.14 mV with both rails off together, 0.26 mV (ground alone), 0.28 mV (supply alone), from rail_sensitivity (design note 6.10); the whole-circuit benches run every pixel 1 mV off each rail |
 | reference current | 5 uA into IREF |
 
