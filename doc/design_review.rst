@@ -33,8 +33,9 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - blocking
      - The code is referred to edge 0 at the pixel's CLKW input. The insertion delay is an
        array offset and is given per corner.
-     - clock_insertion prints the insertion delay at every corner; conversion uses one
-       ``T_LAT`` at every corner
+     - clock_insertion prints the insertion delay at every corner; boundary_offset prints the
+       line zero against the one ``T_LAT`` (-195 ps) at every corner, within 0.13 LSB
+       (``latency_spread``); conversion uses the same ``T_LAT``
    * - R3
      - REF came from a sharp launch copy and FB from a starved stage, so the two taps differed
        by 32 to 55 ps and the line locked about 4.7% short.
@@ -203,7 +204,7 @@ are listed in ``signoff/pending``.
      - margin
      - The array's CLKW load (30.3 pF) comes from the pixel's measured gate load and the row
        wires in ``cestdc/design.py``, every bench takes it from ``design_params.sp``, and the
-       driver was resized on it (design notes 3.10, 3.11). A pixel still presents 7.4 to 8.45 fF
+       driver was resized on it (design notes 3.10, 3.11). A pixel still presents 4.9 to 5.6 fF
        against 4 fF, set by the strobe gate.
      - clock_load (``pixel_clock_load``, listed; ``clock_load_design``) and clock_insertion
        (``clkw_edge``) at every corner
@@ -231,11 +232,12 @@ are listed in ``signoff/pending``.
      - margin
      - The whole-circuit benches run every pixel 1 mV off each rail and put three photons in one
        period. rail_sensitivity measures 0.65 to 1.01 %/mV, so the pixels' starving sources must
-       stay within 0.14 mV of the legs' rails (design note 6.10). A burst of every pixel moves
-       the array current by 2.85 to 10.50% against 0.2%, and the replica's own edges make it
-       run 0.6 to 3.5% faster than a lone pixel (design notes 6.8, 6.9).
-     - rail_sensitivity (``pixel_replica``, listed) and burst_coupling (``burst_coupling``,
-       listed) at every corner; conversion prints the bias excursions
+       stay within 0.14 mV of the legs' rails (design note 6.10). Each pixel takes its biases
+       through its own 1.1 Mohm feeds with 18 fF across them, so a lone pixel now runs within
+       0.18% of the replica (from 0.6 to 3.5%) and a burst of every pixel moves the array
+       current by 0.10 to 0.60% (from 2.85 to 10.50%) against 0.2% (design notes 6.8, 6.9, 6.11).
+     - rail_sensitivity (``pixel_replica``) and burst_coupling (``burst_coupling``, listed) at
+       every corner; conversion prints the bias excursions
    * - L11
      - Each whole-circuit bench spent 7 to 13 minutes locking the DLL from reset.
      - margin
@@ -245,8 +247,11 @@ are listed in ``signoff/pending``.
    * - L12
      - The boundary offset had to sit within a 20 ps window at typical.
      - margin
-     - Open: a locked delay in place of part of the gate delays.
-     - open (``boundary_offset``)
+     - The strobe gate's arm is starved from the pixel's bias nodes, a locked delay of 80 to
+       92 ps ahead of the decision latch, so b is 0.58 to 0.75 LSB with 85 ps unlocked at tt
+       (design note 1.6). A photon 10 ps ahead of the capture boundary is still strobed late
+       (design note 1.8, listed as ``late_strobe``).
+     - boundary_offset (``boundary_offset``) at every corner
    * - L13
      - A mid-supply reference has almost no overdrive at 1.08 V and -20 C.
      - margin
