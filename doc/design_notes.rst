@@ -904,8 +904,14 @@ lone one. The servos cross over near 50 kHz and cannot respond. The disturbance 
      - -1.38%
 
 The row would need about 3.7 nF on each node at tt, far beyond the periphery's area, and the MOS
-capacitor roughly doubles the gate leakage the servos supply. Neither was kept. The charge has to
-be kept off the array node at the line itself.
+capacitor roughly doubles the gate leakage the servos supply. Neither was kept. The third
+attempt keeps the charge off the array node at the pixel (note 6.11), which brings the row to
+0.26% (tt), 0.12% (ss_hot), 0.10% (ss_cold), 0.54% (ff_cold) and 0.60% (ff_hot) with the 21.6 pF
+row wires. What remains is the part of each line's charge that returns only as the line resets,
+which reaches the array's fast capacitance (wire and servo input) through the feeds. 100 pF more
+on the array gave 0.21% at ff_hot in a scratch run, but the servos have no margin left for it.
+The row stays listed. The burst bench's line carries no strobe gate, so the arm gate's own kick
+is not in these figures.
 
 6.9 The replica ran faster than a lone pixel line
 ------------------------------------------------
@@ -917,7 +923,7 @@ line runs 1.81% slower than the replica at tt, 0.61% at ss_hot, 0.58% at ss_cold
 at the ff corners (rail_sensitivity), against the 0.5% of the pixel-against-replica term. A
 scratch copy with 100 pF on both replica legs brought the difference to 0.003%, which confirms
 the cause, but that capacitance puts a pole of several microseconds inside the DLL loop. The
-difference is listed (pixel_replica) and enters the model's gain error.
+pixel's own bias feed of note 6.11 brings the difference to -0.18% (ff_cold) to 0.01%.
 
 6.10 The allowed rail difference is a fraction of a millivolt
 --------------------------------------------------------------
