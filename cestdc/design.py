@@ -13,8 +13,8 @@ PIXELS  = ROWS * COLUMNS   # one periphery serves the whole array
 
 # Latency from the SPAD trigger to the code's zero, against edge 0 at the
 # pixel's CLKW input. One value for every corner and bench, in the middle of
-# what boundary_offset finds: -211.5 ps (ss_hot) to -178.9 ps (ff_hot).
-T_LAT   = -195e-12   # s
+# what boundary_offset finds: -214.0 ps (ss_hot) to -179.6 ps (ff_hot).
+T_LAT   = -197e-12   # s
 
 # Conversion rate of the power figure
 RATE    = 1e6        # conversions/s

@@ -641,6 +641,18 @@ and its resident size stays near 0.5 GB. The fault lies in a list search of ngsp
 compare that walks a linked list), which suggests memory that ngspice overwrote or freed
 earlier. The cause is not found, and the row stays listed.
 
+4.14 The first bin is lost at ff_hot
+------------------------------------
+
+In the clean-clone run at commit 69ed56f, conversion at ff_hot read code -1 (invalid) for the
+start 0.5 LSB after t_lat, which must give code 0, and the starts at fine phases of 0.1 and 0.3
+LSB read one code low at ff_cold and ff_hot. The whole circuit's codes at the ff corners
+therefore sit 0.1 to 0.5 LSB lower than the line zero of boundary_offset (0.07 to 0.12 LSB after
+t_lat) predicts. The same run gave 1 LSB at the other four corners, and the ngspice fault of
+note 4.13 did not recur. The cause is not found. The differences between the two benches are
+the DLL's own lock (0.49% replica error at ff_hot) against boundary_offset's line locked on its
+own, the 1 mV grid offset, and three photons converting in one period.
+
 5 Delay-locked loop
 ===================
 

@@ -74,9 +74,9 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | CLKW edges on 27.4 pF (project row) | at most 100 ps | 58 (tt), 87 (ss_hot), 81 (ss_cold), 41 (ff_cold), 46 ps (ff_hot) | clock_insertion, single runs |
 | clock insertion, CLK to CLKW rising (array offset) | | 323 (tt), 493 (ss_hot), 488 (ss_cold), 229 (ff_cold), 245 ps (ff_hot) | clock_insertion, single runs |
 | clock power a pixel at 1 M windows/s | | 4.00 uA at tt, 3.52 to 4.59 uA over the corners | clock_insertion, single runs |
-| coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.72 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot); 85 ps unlocked at tt | boundary_offset, single runs |
-| line zero against t_lat = -195 ps (project row) | within 0.15 LSB | 0.03 (tt), -0.13 (ss_hot), -0.13 (ss_cold), 0.08 (ff_cold), 0.13 LSB (ff_hot) | boundary_offset, single runs |
-| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at every corner, one STROBE per window, stale start invalid | conversion; ff_hot from a single run after the CI run's ngspice died on a signal |
+| coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.71 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot), 85 ps at tt | boundary_offset |
+| line zero against t_lat = -197 ps (project row) | within 0.15 LSB | -0.02 (tt), -0.14 (ss_hot), -0.13 (ss_cold), 0.09 (ff_cold), 0.14 LSB (ff_hot), from the line zeros of the CI run at commit 69ed56f | boundary_offset |
+| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at tt, ss_hot, ss_cold and ff_cold; at ff_hot the start 0.5 LSB after t_lat reads code -1 (invalid), not met; one STROBE per window, stale start invalid | conversion, CI run at 69ed56f |
 | code error, full window | at most 1 LSB | 1 LSB at three starts (codes 50, 504, 1022) | tdc_full, tt |
 | pixel analog current at 1 M conversions/s | at most 2 uA | 0.66 uA (654 fC a conversion, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt |
 | DNL, INL, jitter, model agreement | model rows | the model is not built yet | |
@@ -127,7 +127,7 @@ The figures rest on the following assumptions.
 | quench gate bias VQ | 0.2 V |
 | array | 32 x 32 pixels at a 112 um pitch, no narrower than the drawn fine line; each row's CLKW, VBN and VBP wires and their spines, 118 mm on Metal3 at 0.183 fF/um (21.6 pF, the OpenROAD flow scripts' ihp-sg13g2 RC table); 5.6 fF of CLKW gate a pixel, so 27.4 pF on CLKW; 20,480 starving gates behind the pixels' feeds on each bias line; 1 pF on WIN and CLR; wire resistance not modelled (`cestdc/design.py`) |
 | reference plane of the code | edge 0 at the pixel's CLKW input; the clock insertion delay of the periphery is an array offset given per corner |
-| latency constant t_lat | -195 ps, one value at every corner, in the middle of the line zeros that boundary_offset finds (`cestdc/design.py`) |
+| latency constant t_lat | -197 ps, one value at every corner, in the middle of the line zeros that boundary_offset finds (`cestdc/design.py`) |
 | rail difference, pixels' starving sources against the legs' rails | at most 0.14 mV with both rails off together, 0.26 mV (ground alone), 0.28 mV (supply alone), from rail_sensitivity (design note 6.10); the whole-circuit benches run every pixel 1 mV off each rail |
 | reference current | 5 uA into IREF |
 
@@ -140,32 +140,36 @@ The whole-circuit benches find the DLL's lock point by two VCTRL sweeps on the r
 the whole circuit from it with `.ic`. Every block then runs as transistors, closed-loop, with the
 logic co-simulated in Icarus and one pixel per photon side by side, and the bench prints how far
 VCTRL moves from the lock point. The table lists the benches and the wall time of each run at
-tt and at ss_cold in the clean-clone run at commit bcfdd87 (`python3 -m cestdc.runtimes`). Every
+tt and at ss_cold in the clean-clone run at commit 69ed56f (`python3 -m cestdc.runtimes`). Every
 run is a single ngspice thread, and at most eight ran on the eight cores, so the wall time of a
 run stands close to its CPU time.
 
 | bench | what runs | tt | ss_cold |
 |---|---|---|---|
-| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 9.3 min | 10.6 min |
+| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 13.8 min | 13.1 min |
 | buffer_ac | replica buffer, loop broken at its output, four control voltages | under 0.1 min | under 0.1 min |
-| line_range | bias mirror and replica line, VCTRL on each rail, lock-point search and gain | 2.4 min | 3.1 min |
-| line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 0.9 min | 1.0 min |
-| line_mismatch | the same deck, 30 fixed-seed mismatch samples | 31.6 min in all | not run |
-| latch_decision | real bias mirror and line cells, bisection of two strobe times | 4.7 min | 7.4 min |
-| array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 7.4 min for 30 samples | 0.2 min |
-| array_bias_loop | each servo's loop broken at its input, then start-up from power-up and reset | 0.3 min | 0.3 min |
-| conversion | lock point, then 13 pixels in one 8-count window | 22.2 min | 21.2 min |
-| tdc_full | lock point, then 3 pixels in one 64-count window | 24.9 min | not run |
+| clock_insertion | clock gate on the array's CLKW load, one 64-period window | 0.1 min | 0.1 min |
+| clock_load | two pixels, idle and holding DONE, CLKW charge of each edge | 0.3 min | 0.5 min |
+| line_range | bias mirror and replica line, VCTRL on each rail, lock-point search and gain | 2.2 min | 3.1 min |
+| line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 1.1 min | 1.3 min |
+| line_mismatch | the same deck, 30 fixed-seed mismatch samples | 34.7 min in all | not run |
+| latch_decision | real bias mirror and line cells, bisection of two strobe times | 6.5 min | 8.4 min |
+| boundary_offset | three pixels at the lock point, photons bisected through a CLKW edge | 9.7 min | 14.9 min |
+| rail_sensitivity | replica line and a pixel line, pixel rails stepped by 2 mV | 3.0 min | 4.9 min |
+| burst_coupling | one pixel line and 1023 mirrored onto the real servos | 3.1 min | 5.6 min |
+| array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 8.6 min for 30 samples | 0.3 min |
+| array_bias_loop | each servo's loop broken at its input, then start-up from power-up and reset | 0.4 min | 0.4 min |
+| conversion | lock point, then 13 pixels in one 8-count window | 29.1 min | 29.8 min |
+| tdc_full | lock point, then 3 pixels in one 64-count window | 37.0 min | not run |
 
-That run took 34 minutes on 8 cores and 242 CPU minutes in all, and ended in SIGNOFF FAIL for two
-runs only: dll_lock at ss_hot stopped on a timestep too small (design note 6.7) and ngspice died
-on a signal 18 s into conversion at ff_hot (design note 4.13). Every other row behaved as
-`signoff/pending` lists. A second clean-clone run at commit b56d83a, with those two fixes, ran
-dll_lock through at every corner and conversion at tt, ss_hot and ss_cold (1 LSB each), but
-ngspice again died 15 s into conversion at ff_hot, twice in a row, while single runs of that
-bench at ff_hot give 1 LSB. code_error_short is listed in `signoff/pending` for it. Both runs
-stopped before `signoff/fine_line.toml`, which a separate run then found failing because its
-line deck lacked the array servo's cell (fixed after it). The drawn fine line has a configuration of its own,
+That run took 57 minutes on 8 cores and 446 CPU minutes in all, more than twice the 200 CPU
+minutes CI aims at, and ended in SIGNOFF FAIL. Its spec check passed 20 of 34 items. The one
+failure not listed in `signoff/pending` was the line zero against t_lat at ss_hot (-0.152 LSB
+against 0.15), which the move of t_lat from -195 to -197 ps after it centres. conversion at
+ff_hot read code -1 for its first start (design note 4.14, listed), and the ngspice fault of
+earlier runs (design note 4.13) did not recur. The planted fault was caught, pytest and the logic
+testbench passed, and `make` stopped before `signoff/fine_line.toml`, so `make signoff` now runs
+both configurations before it fails. The drawn fine line has a configuration of its own,
 `signoff/fine_line.toml`, which judges the extracted line's stage mismatch over 30 fixed seeds
 and its DRC, LVS and layout fault.
 
