@@ -169,7 +169,10 @@ against 0.15), which the move of t_lat from -195 to -197 ps after it centres. co
 ff_hot read code -1 for its first start (design note 4.14, listed), and the ngspice fault of
 earlier runs (design note 4.13) did not recur. The planted fault was caught, pytest and the logic
 testbench passed, and `make` stopped before `signoff/fine_line.toml`, so `make signoff` now runs
-both configurations before it fails. The drawn fine line has a configuration of its own,
+both configurations before it fails. A second clean-clone run at commit 1cdfd49, with that
+t_lat, ended `signoff/cestdc.toml` in SIGNOFF OPEN with 21 of 34 spec items passed, every failure
+listed in `signoff/pending`. `signoff run signoff/fine_line.toml` on the same tree gave SIGNOFF
+PASS (DRC, LVS, extraction, the layout fault, and 3.57% extracted stage mismatch over 30 seeds). The drawn fine line has a configuration of its own,
 `signoff/fine_line.toml`, which judges the extracted line's stage mismatch over 30 fixed seeds
 and its DRC, LVS and layout fault.
 
