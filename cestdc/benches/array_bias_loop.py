@@ -19,10 +19,10 @@ RUN = 100e-6             # s, each start-up transient
 
 # The array's 20,480 starving gates of each kind (the line's 19 cells and the
 # strobe gate's arm in each of 1024 pixels) with source, drain and bulk on
-# their rail, as the idle lines hold them,
-# and the 1024 pixels' bias capacitors as one, all behind the pixels' bias
-# feeds in parallel, and the row wires of cestdc/design.py. The probes are
-# starving devices in saturation on each bias, free of mismatch.
+# their rail, as the idle lines hold them, and the 1024 pixels' bias
+# capacitors as one, all behind the pixels' bias feeds in parallel, and the
+# row wires of cestdc/design.py. The probes are starving devices in
+# saturation on each bias, free of mismatch.
 ARRAY_LOAD = [
     "XRAN  vbn   van 0   rhigh w=0.5u l=370u m=1024",
     "XRAP  vbp   vap 0   rhigh w=0.5u l=370u m=1024",
