@@ -104,6 +104,20 @@ that close to the boundary, which no row judges yet. A faster path from the deci
 EN would let wider arm starving devices bring b down to about 0.3 to 0.4 LSB. The case is
 listed (late_strobe).
 
+1.9 The window's last code is 1 - b wide
+----------------------------------------
+
+A photon that arms EN after the window's last CLKW edge meets no further CLKW edge, because
+window_ctrl drops CKEN on that edge, so it is never strobed, DONE stays low and its code is
+invalid. The window's last code (127 in the 8-count window, 1023 in the full one) therefore spans
+only 1 - b LSB, and its DNL is -b: -0.68 LSB at tt and -0.75 LSB at ss_hot with the b of
+boundary_offset (0.58 to 0.75 LSB over the corners), before mismatch or jitter moves a pixel past
+it. An Icarus run of the shipped RTL around a behavioural pixel, which is not a committed bench,
+gave the last code of each window about 0.3 LSB wide at tt, and the photons after it read
+invalid. No committed bench meets the case: the logic testbench drives each pixel by the edge
+that strobes it, and conversion and tdc_full place no photon in the last b of a window. Nothing
+is changed yet; the dnl row is listed with it.
+
 2 Fine line
 ===========
 
@@ -498,6 +512,21 @@ at ss_hot and 43 to 62 ps elsewhere, with 325 ps (tt) to 533 ps (ss_hot, falling
 The clock costs 4.22 uA a pixel at 1 M windows/s (tt), 2.3 uA of it for the array's load and
 1.8 uA for the driver's own charge.
 
+3.12 The count's hold at the pixels was not stated
+--------------------------------------------------
+
+window_ctrl drops CKEN on the CLK edge that makes the window's last CLKW edge, and gray_counter
+presets the count to 63 asynchronously as CKEN falls. That CLKW edge reaches the pixels one clock
+insertion later (229 to 493 ps, clock_insertion), and a photon late in the last period raises EN
+about then. With CKEN reaching the counter with no delay and the count reaching the pixels 150 ps
+after it, as the co-simulation harness models the periphery, photons at codes 126 and 127 of the
+8-count window read 1022 and 1023 with VALID high at the typical insertion (an Icarus run of the
+shipped RTL around a behavioural pixel, not a committed bench). With the clock-to-Q of the kit's
+sg13g2_dfrbp_1 on CKEN and on the count, no code read wrong at tt, ss or ff. The full window is
+not affected, since its last count is 63. The 150 ps hold stood only in notes 1.5 and 3.4, so a
+user simulating the RTL without delays saw the 8-count window fail at its end; README section 5
+now states the hold, the preset included, as a rule for the periphery.
+
 4 Benches
 =========
 
@@ -641,8 +670,8 @@ and its resident size stays near 0.5 GB. The fault lies in a list search of ngsp
 compare that walks a linked list), which suggests memory that ngspice overwrote or freed
 earlier. The cause is not found, and the row stays listed.
 
-4.14 The first bin is lost at ff_hot
-------------------------------------
+4.14 The first bin is lost at ff_cold and ff_hot
+------------------------------------------------
 
 In the clean-clone run at commit 69ed56f, conversion at ff_hot read code -1 (invalid) for the
 start 0.5 LSB after t_lat, which must give code 0, and the starts at fine phases of 0.1 and 0.3
@@ -652,6 +681,28 @@ t_lat) predicts. The same run gave 1 LSB at the other four corners, and the ngsp
 note 4.13 did not recur. The cause is not found. The differences between the two benches are
 the DLL's own lock (0.49% replica error at ff_hot) against boundary_offset's line locked on its
 own, the 1 mV grid offset, and three photons converting in one period.
+
+In the window's first period one code low is code -1, so ff_cold loses the first bin as well.
+Single runs of the whole circuit at ff_cold, outside the committed benches (the DLL from its own
+locked state with the array's bias load, the clock gate on the array's CLKW load, the extracted
+line, the SPAD bench model, and the logic co-simulated with the kit flip-flops' clock-to-Q on
+its outputs), read code -1 with VALID low for a photon 0.17 LSB after the code zero (edge 0 plus
+t_lat). With the pixels 1 mV off each rail, as the whole-circuit benches run them, the starts
+0.17 and 0.50 LSB after the code zero both read code -1 with VALID low, and the other starts read
+0 or 1 LSB low. Of conversion's twelve starts only the first lies that early in the first
+period, 0.5 LSB after t_lat, and it was within 1 LSB at ff_cold in the CI run; those single runs
+put the kit flip-flops' clock-to-Q on the logic's outputs, which conversion's harness leaves out.
+The row is listed at both ff corners.
+
+4.15 The pixel current left out the clearing
+--------------------------------------------
+
+tdc_full stops its run 1.5 ns after LOAD, before CLR clears DONE and reopens the latches, so its
+654 fC a conversion (0.66 uA at 1 M conversions/s) leaves out the charge of the clearing that
+every conversion ends with. A run at tt with one photon in a 64-count window, carried through
+CLR and not a committed bench, gave 674 fC up to the point where tdc_full stops and 830 fC with
+the clearing, so 0.83 uA at 1 M conversions/s, still under the 2 uA row. The README gives the
+figure as the charge up to LOAD, without the clearing.
 
 5 Delay-locked loop
 ===================
@@ -814,6 +865,17 @@ ff_cold. The buffer sinks the pumps' up-down mismatch current (0.56 uA a pump at
 its output then stood 40 mV from VCTRL against 29 mV with one pump, an offset that the pumps'
 source nodes carry onto VCTRL at every pulse. Each pump now has its own buffer, for 4.3 uA more,
 and the error is 0.71% at ff_hot and 0.27% at ff_cold.
+
+5.10 A short reset from power-up locked to a multiple of the period
+-------------------------------------------------------------------
+
+At power-up VCTRL sits near 0 V. At ss_cold a reset of 4 ns (two clock periods) from VCTRL at
+0 V brought VCTRL only to 0.41 V. After its release the loop settled at VCTRL 0.51 V (lock point
+0.72 V) with the replica near four periods, and held there to the end of a 560 ns run, so every
+pixel's LSB would be about four times too long. With 20 ns of reset after the supply ramp the
+loop locked in 64 to 95 cycles. These runs from a supply ramp are not committed benches: dll_lock
+starts every run from an operating point with RST high, which already puts VCTRL on VDD, so it
+does not meet the case. The port table now asks that RST be held until VCTRL has reached VDD.
 
 6 Array bias
 ============
@@ -1029,3 +1091,15 @@ With the 21.6 pF row wires and the feeds and capacitors of note 6.11 on the arra
 array_bias_loop gave 44.6 deg at ff_hot. The Miller capacitors were enlarged from 128 to 150 um
 (N) and from 148 to 175 um (P) square, which lowers the crossover, and the margin at ff_hot came
 back to 52.2 deg. The servos now need about 46 us (tt) to 63 us (ff_hot) after power-up.
+
+6.13 The pixel-against-replica row compares two single launches
+---------------------------------------------------------------
+
+rail_sensitivity launches its replica line once, from the legs' DC bias, and a lone pixel line
+once from the array biases (pixel_replica, -0.18 to 0.01% over the corners). The DLL's replica
+switches every period: its half-rate line always has one transition in flight, so its legs' mean
+voltage carries its own kick (note 6.9), the array servos copy that mean to every pixel, and a
+converting pixel adds its own held kick (note 6.11) on top. The row therefore does not show that
+the pixel lines match the running DLL, and the codes of note 4.14 sit low at the ff corners. The
+README names the row for what it compares, and a pixel-against-replica term of the model cannot
+be taken from this run alone.

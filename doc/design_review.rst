@@ -34,7 +34,7 @@ A run named as pending is listed in ``signoff/pending`` until it exists.
      - The code is referred to edge 0 at the pixel's CLKW input. The insertion delay is an
        array offset and is given per corner.
      - clock_insertion prints the insertion delay at every corner; boundary_offset prints the
-       line zero against the one ``T_LAT`` (-195 ps) at every corner, within 0.13 LSB
+       line zero against the one ``T_LAT`` (-197 ps) at every corner, within 0.15 LSB
        (``latency_spread``); conversion uses the same ``T_LAT``
    * - R3
      - REF came from a sharp launch copy and FB from a starved stage, so the two taps differed
@@ -257,3 +257,9 @@ are listed in ``signoff/pending``.
      - margin
      - The latch has no reference. Its input is a clocked inverter.
      - latch_decision
+   * - L14
+     - Documents overstated the short-window code at ff_cold, the pixel-replica match and
+       the pixel current, and omitted the last code's width, the count's hold and RST's length.
+     - minor
+     - Narrowed and stated (design notes 1.9, 3.12, 4.14, 4.15, 5.10, 6.13).
+     - README; ``signoff/pending``

@@ -67,7 +67,7 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | array current against the replica's, leakage included (project row) | within 0.2% | -0.04% (tt, ss_hot, ss_cold), -0.06% (ff_cold), 0.06% (ff_hot) | array_bias_mismatch |
 | array current against the replica's, sigma (project row) | at most 0.5% | 0.34% (30 fixed seeds) | array_bias_mismatch, tt |
 | array servo phase margin (project row) | at least 45 deg | 74.5 (tt), 74.6 (ss_hot), 94.9 (ss_cold), 73.6 (ff_cold), 51.7 deg (ff_hot) | array_bias_loop, single runs |
-| lone pixel line against the replica line (project row) | within 0.5% | -0.01% (tt), 0.01% (ss_hot), -0.02% (ss_cold), -0.18% (ff_cold), -0.04% (ff_hot) | rail_sensitivity, single runs |
+| pixel line against a replica line, each launched once from the legs' DC bias (project row) | within 0.5% | -0.01% (tt), 0.01% (ss_hot), -0.02% (ss_cold), -0.18% (ff_cold), -0.04% (ff_hot) | rail_sensitivity, single runs, design note 6.13 |
 | array current while every pixel converts at once (project row) | at most 0.2% | 0.26% (tt), 0.12% (ss_hot), 0.10% (ss_cold), 0.54% (ff_cold), 0.60% (ff_hot), not met at tt and ff | burst_coupling, single runs |
 | stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.84 %/mV (tt), 0.65 (ss_hot), 0.76 (ss_cold), 1.00 (ff_cold), 0.84 (ff_hot) | rail_sensitivity, single runs |
 | CLKW gate load of a pixel (project row) | at most 4 fF | 5.23 (tt), 4.93 (ss_hot), 4.90 (ss_cold), 5.55 (ff_cold), 5.57 fF (ff_hot), not met | clock_load, single runs |
@@ -76,10 +76,10 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | clock power a pixel at 1 M windows/s | | 4.00 uA at tt, 3.52 to 4.59 uA over the corners | clock_insertion, single runs |
 | coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.71 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot), 85 ps at tt | boundary_offset |
 | line zero against t_lat = -197 ps (project row) | within 0.15 LSB | -0.02 (tt), -0.14 (ss_hot), -0.13 (ss_cold), 0.09 (ff_cold), 0.14 LSB (ff_hot), from the line zeros of the CI run at commit 69ed56f | boundary_offset |
-| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at tt, ss_hot, ss_cold and ff_cold; at ff_hot the start 0.5 LSB after t_lat reads code -1 (invalid), not met; one STROBE per window, stale start invalid | conversion, CI run at 69ed56f |
+| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at tt, ss_hot and ss_cold; at ff_cold and ff_hot a start early in the first period reads code -1 (invalid), not met; one STROBE per window, stale start invalid | conversion, CI run at 69ed56f; ff_cold: single runs with starts 0.17 and 0.50 LSB after the code zero (design note 4.14) |
 | code error, full window | at most 1 LSB | 1 LSB at three starts (codes 50, 504, 1022) | tdc_full, tt |
-| pixel analog current at 1 M conversions/s | at most 2 uA | 0.66 uA (654 fC a conversion, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt |
-| DNL, INL, jitter, model agreement | model rows | the model is not built yet | |
+| pixel analog current at 1 M conversions/s | at most 2 uA | 0.66 uA (654 fC a conversion up to LOAD, without the clearing by CLR that follows it, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt, design note 4.15 |
+| DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.58 to -0.75 LSB over the corners from boundary_offset's b | boundary_offset (b), design note 1.9 |
 | logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
 The array servos draw 28.3 uA at tt and need 46 us after power-up and 53 us after the reset's
@@ -103,7 +103,8 @@ pair, and the pixel keeps its analog supply (VDDA) apart from the logic supply.
 | GRAY[5:0], LOAD | pixel logic | input | shared Gray count; loads CODE two periods after the window |
 | CODE[9:0], VALID | pixel logic | output | result, held until the next window's LOAD |
 | CLK, SYNC, TEST, RST_N | periphery | input | 500 MHz clock, window start, 8-count window, logic reset |
-| RST, IREF | DLL | input | forces the fastest delay; 5 uA reference current |
+| RST | DLL | input | forces the fastest delay; hold it until VCTRL has reached VDD, because a shorter reset from power-up can leave the loop locked to a multiple of the period (design note 5.10) |
+| IREF | DLL | input | 5 uA reference current |
 | VCTRL | DLL | output | loop control voltage, for observation |
 
 ## 4 Getting started
@@ -130,6 +131,7 @@ The figures rest on the following assumptions.
 | latency constant t_lat | -197 ps, one value at every corner, in the middle of the line zeros that boundary_offset finds (`cestdc/design.py`) |
 | rail difference, pixels' starving sources against the legs' rails | at most 0.14 mV with both rails off together, 0.26 mV (ground alone), 0.28 mV (supply alone), from rail_sensitivity (design note 6.10); the whole-circuit benches run every pixel 1 mV off each rail |
 | reference current | 5 uA into IREF |
+| periphery timing | the count at the pixels, its preset when CKEN falls included, holds for at least 150 ps after each CLKW edge at the pixels, the window's last edge included; without that, the last codes of the 8-count window read as the full window's last codes, marked valid (design note 3.12) |
 
 ## 6 Verification
 
