@@ -683,25 +683,24 @@ the DLL's own lock (0.49% replica error at ff_hot) against boundary_offset's lin
 own, the 1 mV grid offset, and three photons converting in one period.
 
 In the window's first period one code low is code -1, so ff_cold loses the first bin as well.
-Single runs of the whole circuit at ff_cold, outside the committed benches (the DLL from its own
-locked state with the array's bias load, the clock gate on the array's CLKW load, the extracted
-line, the SPAD bench model, and the logic co-simulated with the kit flip-flops' clock-to-Q on
-its outputs), read code -1 with VALID low for a photon 0.17 LSB after the code zero (edge 0 plus
-t_lat). With the pixels 1 mV off each rail, as the whole-circuit benches run them, the starts
-0.17 and 0.50 LSB after the code zero both read code -1 with VALID low, and the other starts read
-0 or 1 LSB low. Of conversion's twelve starts only the first lies that early in the first
-period, 0.5 LSB after t_lat, and it was within 1 LSB at ff_cold in the CI run; those single runs
-put the kit flip-flops' clock-to-Q on the logic's outputs, which conversion's harness leaves out.
-The row is listed at both ff corners.
+Single runs of the whole circuit of commit 8878c0f at ff_cold, outside the committed benches (the
+DLL from its own locked state with the array's bias load, the clock gate on the array's CLKW load,
+the extracted line and the SPAD bench model), read code -1 with VALID low for a photon 0.17 LSB
+after the code zero (edge 0 plus t_lat). With the pixels 1 mV off each rail, as the whole-circuit
+benches run them, the starts 0.17 and 0.50 LSB after the code zero both read code -1 with VALID
+low, and the other starts read 0 or 1 LSB low. Of conversion's twelve starts only the first lies
+that early in the first period, 0.5 LSB after t_lat, and it read code 0 at ff_cold in the CI run at
+9238a23. Those single runs put the kit flip-flops' clock-to-Q on the logic's outputs, which
+conversion's harness leaves out. The row is listed at both ff corners.
 
 4.15 The pixel current left out the clearing
 --------------------------------------------
 
 tdc_full stops its run 1.5 ns after LOAD, before CLR clears DONE and reopens the latches, so its
-654 fC a conversion (0.66 uA at 1 M conversions/s) leaves out the charge of the clearing that
-every conversion ends with. A run at tt with one photon in a 64-count window, carried through
-CLR and not a committed bench, gave 674 fC up to the point where tdc_full stops and 830 fC with
-the clearing, so 0.83 uA at 1 M conversions/s, still under the 2 uA row. The README gives the
+650 fC a conversion (0.65 uA at 1 M conversions/s, CI run at 9238a23) leaves out the charge of the
+clearing that every conversion ends with. A run at tt with one photon in a 64-count window, carried
+through CLR and not a committed bench, gave 674 fC up to the point where tdc_full stops and 830 fC
+with the clearing, so 0.83 uA at 1 M conversions/s, still under the 2 uA row. The README gives the
 figure as the charge up to LOAD, without the clearing.
 
 5 Delay-locked loop

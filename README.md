@@ -67,19 +67,19 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | array current against the replica's, leakage included (project row) | within 0.2% | -0.04% (tt, ss_hot, ss_cold), -0.06% (ff_cold), 0.06% (ff_hot) | array_bias_mismatch |
 | array current against the replica's, sigma (project row) | at most 0.5% | 0.34% (30 fixed seeds) | array_bias_mismatch, tt |
 | array servo phase margin (project row) | at least 45 deg | 74.5 (tt), 74.6 (ss_hot), 94.9 (ss_cold), 73.6 (ff_cold), 51.7 deg (ff_hot) | array_bias_loop, single runs |
-| pixel line against a replica line, each launched once from the legs' DC bias (project row) | within 0.5% | -0.01% (tt), 0.01% (ss_hot), -0.02% (ss_cold), -0.18% (ff_cold), -0.04% (ff_hot) | rail_sensitivity, single runs, design note 6.13 |
+| pixel line against a replica line, each launched once from the legs' DC bias (project row) | within 0.5% | -0.01% (tt), 0.01% (ss_hot), -0.02% (ss_cold), -0.18% (ff_cold), -0.04% (ff_hot) | rail_sensitivity, CI run at 9238a23, design note 6.13 |
 | array current while every pixel converts at once (project row) | at most 0.2% | 0.26% (tt), 0.12% (ss_hot), 0.10% (ss_cold), 0.54% (ff_cold), 0.60% (ff_hot), not met at tt and ff | burst_coupling, single runs |
 | stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.84 %/mV (tt), 0.65 (ss_hot), 0.76 (ss_cold), 1.00 (ff_cold), 0.84 (ff_hot) | rail_sensitivity, single runs |
 | CLKW gate load of a pixel (project row) | at most 4 fF | 5.23 (tt), 4.93 (ss_hot), 4.90 (ss_cold), 5.55 (ff_cold), 5.57 fF (ff_hot), not met | clock_load, single runs |
 | CLKW edges on 27.4 pF (project row) | at most 100 ps | 58 (tt), 87 (ss_hot), 81 (ss_cold), 41 (ff_cold), 46 ps (ff_hot) | clock_insertion, single runs |
 | clock insertion, CLK to CLKW rising (array offset) | | 323 (tt), 493 (ss_hot), 488 (ss_cold), 229 (ff_cold), 245 ps (ff_hot) | clock_insertion, single runs |
 | clock power a pixel at 1 M windows/s | | 4.00 uA at tt, 3.52 to 4.59 uA over the corners | clock_insertion, single runs |
-| coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.71 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot), 85 ps at tt | boundary_offset |
+| coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.71 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot), 85 ps at tt | boundary_offset, CI run at 9238a23 |
 | line zero against t_lat = -197 ps (project row) | within 0.15 LSB | -0.02 (tt), -0.14 (ss_hot), -0.13 (ss_cold), 0.09 (ff_cold), 0.14 LSB (ff_hot), from the line zeros of the CI run at commit 69ed56f | boundary_offset |
-| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at tt, ss_hot and ss_cold; at ff_cold and ff_hot a start early in the first period reads code -1 (invalid), not met; one STROBE per window, stale start invalid | conversion, CI run at 69ed56f; ff_cold: single runs with starts 0.17 and 0.50 LSB after the code zero (design note 4.14) |
-| code error, full window | at most 1 LSB | 1 LSB at three starts (codes 50, 504, 1022) | tdc_full, tt |
-| pixel analog current at 1 M conversions/s | at most 2 uA | 0.66 uA (654 fC a conversion up to LOAD, without the clearing by CLR that follows it, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt, design note 4.15 |
-| DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.58 to -0.75 LSB over the corners from boundary_offset's b | boundary_offset (b), design note 1.9 |
+| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at tt, ss_hot and ss_cold; at ff_cold and ff_hot a start early in the first period reads code -1 (invalid), not met; one STROBE per window, stale start invalid | conversion, CI run at 69ed56f; ff_cold: single runs on the circuit of commit 8878c0f with starts 0.17 and 0.50 LSB after the code zero (design note 4.14) |
+| code error, full window | at most 1 LSB | 0 LSB at three starts (codes 50, 504, 1021) | tdc_full, tt, CI run at 9238a23 |
+| pixel analog current at 1 M conversions/s | at most 2 uA | 0.65 uA (650 fC a conversion up to LOAD, without the clearing by CLR that follows it, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt, CI run at 9238a23, design note 4.15 |
+| DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.58 to -0.75 LSB over the corners from boundary_offset's b | boundary_offset (b), CI run at 9238a23, design note 1.9 |
 | logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
 The array servos draw 28.3 uA at tt and need 46 us after power-up and 53 us after the reset's
