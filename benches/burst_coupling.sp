@@ -55,7 +55,7 @@ CPFB  ptfb  0 2f
 * bias feed of the line, as in pixel.sp
 XRBN  pbn   pln   0   rhigh w=0.5u l=370u
 XRBP  pbp   plp   0   rhigh w=0.5u l=370u
-XCB   pln   plp   cap_cmim w=3.5u l=3.5u
+XCB   pln   plp   cap_cmim w=26u l=26u
 
 * ------------------------------------------------------------------
 * Current probes

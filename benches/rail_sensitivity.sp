@@ -1,4 +1,4 @@
-* rail_sensitivity: pixel stage delay and starving current against the pixel's rail offset
+* rail_sensitivity: pixel stage delay and starving current against the pixel's rail offset, and the pixel line against the running replica
 
 * ------------------------------------------------------------------
 * rail_sensitivity.sp   pixel line against its own rail offset
@@ -11,6 +11,14 @@
 .param vctrl = 0.6
 .param dvss  = 0
 .param dvdd  = 0
+
+* The pixel's feed takes the array biases (ra small) or the two sources
+* VFN and VFP (rb small), which the last run sets to the running replica's
+* mean leg voltages.
+.param ra    = 1m
+.param rb    = 1e12
+.param vfn   = 0.5
+.param vfp   = 0.6
 
 * constants of the lock search and the rail step
 .csparam half   = {vdd/2}
@@ -43,7 +51,7 @@ XRAN  vbn   van vssp rhigh w=0.5u l=370u m=1024
 XRAP  vbp   vap vssp rhigh w=0.5u l=370u m=1024
 XAN   vssp  van vssp vssp sg13_lv_nmos w=65536u l=0.18u ng=40960
 XAP   vddp  vap vddp vddp sg13_lv_pmos w=81920u l=0.15u ng=40960
-XAC   van   vap cap_cmim w=112u l=112u
+XAC   van   vap cap_cmim w=832u l=832u
 CWN   vbn   0   {bias_wire}
 CWP   vbp   vdd {bias_wire}
 
@@ -67,7 +75,9 @@ XQP2  dqp2  gqp vdd  vdd  sg13_lv_pmos w=4.0u l=0.15u ng=2 mm_ok=0
 * ------------------------------------------------------------------
 * Replica line on the replica legs
 * ------------------------------------------------------------------
-VSRC  src   0 PULSE(0 {vdd} 1n 50p 50p 7n 20n)
+* It runs as in the DLL, at half the clock rate, so one of its edges is
+* always in flight and its legs carry the mean that the servos copy.
+VSRC  src   0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
 RSRC  src   drv 50
 XMD1P drvb  drv  vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMD1N drvb  drv  0   0   sg13_lv_nmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -92,14 +102,20 @@ XPIX  phit ptref ptfb p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 vss
 CPREF ptref vssp 2f
 CPFB  ptfb  vssp 2f
 
-* bias feed of the line, as in pixel.sp
-XRBN  vbn   pln   vssp rhigh w=0.5u l=370u
-XRBP  vbp   plp   vssp rhigh w=0.5u l=370u
-XCB   pln   plp   cap_cmim w=3.5u l=3.5u
+* bias feed of the line, as in pixel.sp, from the array or the sources
+RFNA  vbn   pfn   {ra}
+RFPA  vbp   pfp   {ra}
+VFN   vfns  0     {vfn}
+VFP   vfps  0     {vfp}
+RFNB  vfns  pfn   {rb}
+RFPB  vfps  pfp   {rb}
+XRBN  pfn   pln   vssp rhigh w=0.5u l=370u
+XRBP  pfp   plp   vssp rhigh w=0.5u l=370u
+XCB   pln   plp   cap_cmim w=26u l=26u
 
 .control
 set num_threads=1
-save v(xline.x0) v(xline.x16) v(xpix.x0) v(xpix.x16) i(vqn1) i(vqn2) i(vqp1) i(vqp2)
+save v(xline.x0) v(xline.x16) v(xpix.x0) v(xpix.x16) v(vbnr) v(vbpr) i(vqn1) i(vqn2) i(vqp1) i(vqp2)
 
 * Vectors that outlive a run are made here, in the constant plot, because
 * a vector first made after a run is lost with that run's plot.
@@ -133,12 +149,27 @@ let rp0 = 0
 let rp3 = 0
 let rp4 = 0
 let replica_delay = 0
+let ra0  = 0
+let ra1  = 0
+let rb0  = 0
+let rb1  = 0
+let vbnr_mean = 0
+let vbpr_mean = 0
+let del5 = 0
+let arrived = 0
+let rf0 = 0
+let rf1 = 0
+let replica_first = 0
 
 * ------------------------------------------------------------------
-* Lock point, one period for the replica's sixteen stages
+* Lock point, one period for the running replica's sixteen stages
 * ------------------------------------------------------------------
-* Secant steps on the replica's speed, as in line_delay. A failed measure
-* keeps its last value, so every crossing has a sentinel.
+* Secant steps on the replica's speed, as in line_delay. The fourth and
+* fifth launches (7 and 9 ns, one of each polarity) are timed, after three
+* launches that bring the legs to their running state; edges leave the
+* line in the order they enter it, so the k-th crossings of X0 and X16
+* belong to one edge. A failed measure keeps its last value, so every
+* crossing has a sentinel.
 let vtry = 0.3
 while step < 9
   if step = 1
@@ -155,15 +186,22 @@ while step < 9
   end
   alterparam vctrl = $&vtry
   reset
-  tran 20p 5n
-  let t0 = -1
-  let t16 = -1
-  meas tran t0 when v(xline.x0)=$&half td=0.5n cross=1
-  meas tran t16 when v(xline.x16)=$&half td=0.5n cross=1
-  if t0 > 0 and t16 > t0
-    let speed = 1/(t16 - t0) - 1/period
+  tran 20p 13n
+  let ra0 = -1
+  let ra1 = -1
+  let rb0 = -1
+  let rb1 = -1
+  meas tran ra0 when v(xline.x0)=$&half td=0.5n cross=4
+  meas tran ra1 when v(xline.x16)=$&half td=0.5n cross=4
+  meas tran rb0 when v(xline.x0)=$&half td=0.5n cross=5
+  meas tran rb1 when v(xline.x16)=$&half td=0.5n cross=5
+  if ra0 > 0 and ra1 > ra0 and rb0 > 0 and rb1 > rb0
+    let replica_delay = (ra1 - ra0 + rb1 - rb0)/32
+    let speed = 1/(16*replica_delay) - 1/period
+    let arrived = 1
   else
     let speed = -1/period
+    let arrived = 0
   end
   if speed < 0
     let vlow = vtry
@@ -177,6 +215,27 @@ while step < 9
   let step = step + 1
 end
 alterparam vctrl = $&vtry
+if arrived = 0
+  echo "error: the running replica's fifth edge did not arrive"
+  quit 1
+end
+
+* From the last search run, which ran at this control voltage: the mean
+* leg voltages over one replica cycle, and the first launch, which starts
+* from the legs' DC bias as a pixel line starts from the array's.
+meas tran legn avg v(vbnr) from=9n to=13n
+meas tran legp avg v(vbpr) from=9n to=13n
+let vbnr_mean = legn
+let vbpr_mean = legp
+let rf0 = -1
+let rf1 = -1
+meas tran rf0 when v(xline.x0)=$&half td=0.5n cross=1
+meas tran rf1 when v(xline.x16)=$&half td=0.5n cross=1
+if rf0 < 0 or rf1 < rf0
+  echo "error: the replica's first edge did not arrive"
+  quit 1
+end
+let replica_first = (rf1 - rf0)/16
 
 * ------------------------------------------------------------------
 * Pixel line at five rail settings
@@ -214,14 +273,6 @@ while setting < 5
   let ratio_n = i(vqn1)[0]/i(vqn2)[0]
   let ratio_p = i(vqp1)[0]/i(vqp2)[0]
   if setting = 0
-    let r0 = -1
-    let r16 = -1
-    meas tran r0 when v(xline.x0)=$&half td=0.5n cross=1
-    meas tran r16 when v(xline.x16)=$&half td=0.5n cross=1
-    if r0 < 0 or r16 < r0
-      let bad = 1
-    end
-    let replica_delay = (r16 - r0)/16
     let del0 = delay
     let rn0 = ratio_n
     let rp0 = ratio_p
@@ -244,6 +295,29 @@ while setting < 5
   end
   let setting = setting + 1
 end
+
+* ------------------------------------------------------------------
+* Pixel line on the running replica's mean leg voltages
+* ------------------------------------------------------------------
+* The array servos copy the mean of VBN_R and VBP_R (their 330 kohm inputs
+* filter the replica's ripple), so the pixel's feed takes those means here,
+* with the pixel rails on the legs' rails.
+alterparam dvss = 0
+alterparam dvdd = 0
+alterparam ra = 1e12
+alterparam rb = 1m
+alterparam vfn = $&vbnr_mean
+alterparam vfp = $&vbpr_mean
+reset
+tran 20p 4.5n
+let t0 = -1
+let t16 = -1
+meas tran t0 when v(xpix.x0)=$&half td=0.5n cross=1
+meas tran t16 when v(xpix.x16)=$&half td=0.5n cross=1
+if t0 < 0 or t16 < t0
+  let bad = 1
+end
+let del5 = (t16 - t0)/16
 
 if bad > 0
   echo "error: a pixel line crossing is missing"
@@ -268,7 +342,9 @@ let delay_vss_pct_mv      = 100*(del1 - del2)/del0/(2*step_mv)
 let delay_vdd_pct_mv      = 100*(del3 - del4)/del0/(2*step_mv)
 let delay_both_pct_mv     = delay_vss_pct_mv + delay_vdd_pct_mv
 let stage_delay_ps        = del0*1e12
-let pixel_replica_pct     = 100*(del0/replica_delay - 1)
+let pixel_replica_pct     = 100*(del0/replica_first - 1)
+let pixel_running_pct     = 100*(del5/replica_delay - 1)
+let replica_delay_ps      = replica_delay*1e12
 let vctrl_v               = vtry
 echo "delay_vss_up_pct_mv = $&delay_vss_up_pct_mv"
 echo "delay_vss_down_pct_mv = $&delay_vss_down_pct_mv"
@@ -283,6 +359,10 @@ echo "current_p_down_pct_mv = $&current_p_down_pct_mv"
 echo "current_p_up_pct_mv = $&current_p_up_pct_mv"
 echo "stage_delay_ps = $&stage_delay_ps"
 echo "pixel_replica_pct = $&pixel_replica_pct"
+echo "pixel_running_pct = $&pixel_running_pct"
+echo "replica_delay_ps = $&replica_delay_ps"
+echo "vbnr_mean_v = $&vbnr_mean"
+echo "vbpr_mean_v = $&vbpr_mean"
 echo "vctrl_v = $&vctrl_v"
 quit
 .endc

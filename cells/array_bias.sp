@@ -92,16 +92,19 @@ XNFS  n2    nbias VSS   VSS sg13_lv_nmos w=2.00u l=8.00u
 XN2   TN    n2    VDD   VDD sg13_lv_pmos w=12.0u l=24u
 XN2S  TN    nbias VSS   VSS sg13_lv_nmos w=4.80u l=8.00u
 
-* Compensation. The Miller capacitor makes the servo an integrator that
-* crosses over (13 to 39 kHz) below the array node pole, so a lighter load
-* only adds margin. The resistor, about twice 1/gm of the second stage, only
-* moves the right-half-plane zero out. At 600 kohm its zero cancelled the
-* node pole, and a 50 pF load then oscillated. 1.9 pF on TN holds the
-* second stage's local loop under its follower pole, which oscillates
-* without it.
+* Compensation. The Miller capacitor (about 130 pF) makes the servo an
+* integrator that crosses over (3.9 to 7.8 kHz) below the array node pole,
+* which the pixels' 1 pF bias capacitors behind their feeds (about 1 nF in
+* all) bring down near 10 kHz; a lighter load only adds margin. At a
+* quarter of this area the margin fell to 33.5 deg at ff_hot and the array
+* was still 8% off 100 us after power-up. The resistor, about twice 1/gm of
+* the second stage, only moves the right-half-plane zero out. At 600 kohm
+* its zero cancelled the node pole, and a 50 pF load then oscillated. 1.9 pF
+* on TN holds the second stage's local loop under its follower pole, which
+* oscillates without it.
 XCNT  TN    VSS   cap_cmim w=36u l=36u
 XRNZ  TN    ncz   VSS   rhigh w=0.5u l=48u
-XCN   ncz   no1   cap_cmim w=150u l=150u
+XCN   ncz   no1   cap_cmim w=300u l=300u
 
 * ------------------------------------------------------------------
 * P leg
@@ -132,7 +135,8 @@ XPD   VBP   VBP   VDD   VDD sg13_lv_pmos w=0.45u l=0.15u ng=3
 * ------------------------------------------------------------------
 * P servo
 * ------------------------------------------------------------------
-* Same amplifier as the N servo, with a 33 pF Miller capacitor. VBP_R
+* Same amplifier as the N servo, with a 180 pF Miller capacitor (crossover
+* 2.8 to 6.1 kHz), because the P loop has less phase to spare. VBP_R
 * stays between 0.38 and 0.87 V, where an NMOS pair has headroom at every
 * corner and a PMOS pair has none at ss_cold.
 XRPI  VBP_R pr    VSS   rhigh w=0.5u l=110u
@@ -158,6 +162,6 @@ XP2   TP    p2    VDD   VDD sg13_lv_pmos w=12.0u l=24u
 XP2S  TP    nbias VSS   VSS sg13_lv_nmos w=4.80u l=8.00u
 XCPT  TP    VSS   cap_cmim w=36u l=36u
 XRPZ  TP    pcz   VSS   rhigh w=0.5u l=48u
-XCP   pcz   po1   cap_cmim w=175u l=175u
+XCP   pcz   po1   cap_cmim w=350u l=350u
 
 .ends array_bias

@@ -27,12 +27,14 @@ XGATE   HIT WIN CLKW CLR EN DONE VBN_LINE VBP_LINE VDDA VSS strobe_gate
 XRBN    VBN      VBN_LINE VSS  rhigh w=0.5u l=370u
 XRBP    VBP      VBP_LINE VSS  rhigh w=0.5u l=370u
 
-* The replica's own kick decays through its leg diodes within the
-* conversion, while the pixel's is held. The capacitor scales the held kick
-* down to the replica's mean one. The two kicks have opposite signs, so it
-* is placed across the nodes, where it counts about twice, to keep the load
-* on the array servos small.
-XCB     VBN_LINE VBP_LINE cap_cmim w=3.5u l=3.5u
+* The running replica carries none of that kick: its leg diodes return each
+* launch's charge within about 3 ns and it runs on its legs' mean, which the
+* servos copy. The pixel's held kick (+2.4 and -2.3 mV at tt with 18 fF)
+* made its line 2 to 3% fast, so 1 pF holds the kick to a fraction of a
+* millivolt. The two kicks have opposite signs, so it is placed across the
+* nodes, where it counts about twice. About 1 nF across the array behind the
+* feeds, it sets the servos' Miller capacitors (array_bias.sp).
+XCB     VBN_LINE VBP_LINE cap_cmim w=26u l=26u
 
 * ------------------------------------------------------------------
 * Loads (estimates until the pixel is drawn)

@@ -15,7 +15,7 @@ READY_BAND_PCT = 0.2     # array current error that counts as ready
 RAMP = 1e-6              # s, supply ramp at power-up
 RESET_HOLD = 20e-6       # s, VCTRL on VDD as the reset holds it
 RELEASE = 0.4e-6         # s, VCTRL from VDD to the lock point after reset
-RUN = 100e-6             # s, each start-up transient
+RUN = 600e-6             # s, each start-up transient
 
 # The array's 20,480 starving gates of each kind (the line's 19 cells and the
 # strobe gate's arm in each of 1024 pixels) with source, drain and bulk on
@@ -28,7 +28,7 @@ ARRAY_LOAD = [
     "XRAP  vbp   vap 0   rhigh w=0.5u l=370u m=1024",
     "XAN   0     van 0   0   sg13_lv_nmos w=65536u l=0.18u ng=40960",
     "XAP   vdd   vap vdd vdd sg13_lv_pmos w=81920u l=0.15u ng=40960",
-    "XAC   van   vap cap_cmim w=112u l=112u",
+    "XAC   van   vap cap_cmim w=832u l=832u",
     f"CWN   vbn   0   {design.BIAS_WIRE:.4e}",
     f"CWP   vbp   vdd {design.BIAS_WIRE:.4e}",
     "EQN1  gqn1  0   vbn  0   1",

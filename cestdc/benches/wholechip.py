@@ -236,7 +236,7 @@ def _array_bias_load(pixels):
             f"XRAP vbp vap 0 rhigh w=0.5u l=370u m={rest}",
             f"XAN 0 van 0 0 sg13_lv_nmos w={gates * STARVING_NMOS_W:.1f}u l=0.18u ng={2 * gates}",
             f"XAP vdd vap vdd vdd sg13_lv_pmos w={gates * STARVING_PMOS_W:.1f}u l=0.15u ng={2 * gates}",
-            f"XAC van vap cap_cmim w=3.5u l=3.5u m={rest}",
+            f"XAC van vap cap_cmim w=26u l=26u m={rest}",
             f"CWN vbn 0 {design.BIAS_WIRE:.4e}",
             f"CWP vbp vdd {design.BIAS_WIRE:.4e}"]
 

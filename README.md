@@ -29,15 +29,18 @@ edge. STROBE is held until CLR and is the pixel's DONE flag. The fine line is dr
 nineteen identical cells (left dummy, lead-in, sixteen stages, end dummy), 110.7 um by 9.6 um,
 and every bench simulates its extracted netlist, the DLL's replica included. A line cell has 18
 transistors and a pixel 375. Each pixel takes VBN and VBP through its own 1.1 Mohm feeds, with
-18 fF across its two bias nodes, so a converting line's kick on its starving gates stays on the
-pixel's own nodes as it does on the replica's legs (design note 6.11). The strobe gate's arm is
-starved from the same nodes, which makes up the locked part of the boundary offset.
+1 pF of MIM across its two bias nodes. The feeds keep a burst of conversions off the array's
+nodes, and the capacitor holds the kick of a converting line's starving gates to a fraction of a
+millivolt, because the running replica, whose legs return each kick within a few nanoseconds,
+carries none (design notes 6.11 and 4.16). The strobe gate's arm is starved from the same nodes,
+which makes up the locked part of the boundary offset.
 
 The replica line runs at half the clock rate from a divide-by-two whose output is high for one
 period, and each of its edges has its own PFD, charge pump and replica buffer, so the loop still
 compares once a clock cycle while the line switches half as often. The array's bias lines are
-driven by two servos that hold them at the replica legs' gate voltages and supply the array's
-gate leakage.
+driven by two servos that hold them at the mean of the replica legs' gate voltages and supply
+the array's gate leakage. Their Miller capacitors (about 130 and 180 pF) keep them stable on the
+pixels' 1 nF of bias capacitance behind the feeds.
 
 ![drawn fine line](doc/fine_line.png)
 
