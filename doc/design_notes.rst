@@ -692,7 +692,9 @@ benches run them, the starts 0.17 and 0.50 LSB after the code zero both read cod
 low, and the other starts read 0 or 1 LSB low. Of conversion's twelve starts only the first lies
 that early in the first period, 0.5 LSB after t_lat, and it read code 0 at ff_cold in the CI run at
 9238a23. Those single runs put the kit flip-flops' clock-to-Q on the logic's outputs, which
-conversion's harness leaves out. The row is listed at both ff corners.
+conversion's harness leaves out. The row was listed at both ff corners until the 1 pF pixel
+capacitor of note 4.16, with which single runs of conversion read 1 LSB at tt, ss_hot, ss_cold
+and ff_cold and 0 LSB at ff_hot, every start valid (commit a856cbb).
 
 4.15 The pixel current left out the clearing
 --------------------------------------------
@@ -773,10 +775,51 @@ bin reads code -1: this is the loss of the first bin of note 4.14. Three attempt
        conversions themselves restore it, and it starts from an undefined voltage at power-up
        (the first run, without an initial condition for it, gave -13% and -52%). Not kept.
 
-The row stays listed. What the runs point to is a pixel bias node stiff enough that the conversion's
-kick is a fraction of a millivolt (about 1 pF across the two nodes), with array servos that are
-stable and settle within about 100 us on about 1 nF behind the feeds, inside the DLL current row's
-8.5 uA of headroom at tt.
+Kept: the 1 pF of attempt 1 with servo Miller capacitors of four times the area (300 and 350 um
+square, about 130 and 180 pF), which lowers the crossovers to 2.8 to 7.8 kHz, under the array node
+pole that the 1 nF brings down, at the same tail currents, so the DLL current does not change.
+Single runs (signoff sim) of the circuit of commit a856cbb gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - servo margin
+     - ready after power-up, after reset
+     - burst_coupling
+     - pixel_running_replica
+   * - tt
+     - 70.3 deg
+     - 285 us, 312 us
+     - 0.085%
+     - 0.35%
+   * - ss_hot
+     - 68.1 deg
+     - 427 us, 383 us
+     - 0.053%
+     - 0.34%
+   * - ss_cold
+     - 88.5 deg
+     - 347 us, 314 us
+     - 0.050%
+     - 0.44%
+   * - ff_cold
+     - 72.5 deg
+     - 254 us, 239 us
+     - 0.160%
+     - 0.33%
+   * - ff_hot
+     - 51.3 deg
+     - 405 us, 415 us
+     - 0.164%
+     - 0.22%
+
+conversion read 1 LSB at ff_cold (the start 10 ps before edge 4 reads 64) and 0 LSB at ff_hot,
+every start valid, where ff_hot had read code -1. The servos now need 250 to 430 us after power-up
+instead of 46 to 69 us, and array_bias_loop runs its start-ups for 600 us. The capacitor takes 676
+um2 of MIM in each pixel, over its other circuits, and the two Miller capacitors 0.21 mm2 in the
+periphery. The same capacitor holds a burst of conversions off the array, so burst_coupling, listed
+after note 6.11, is met at every corner.
 
 5 Delay-locked loop
 ===================
@@ -1057,9 +1100,9 @@ attempt keeps the charge off the array node at the pixel (note 6.11), which brin
 0.26% (tt), 0.12% (ss_hot), 0.10% (ss_cold), 0.54% (ff_cold) and 0.60% (ff_hot) with the 21.6 pF
 row wires. What remains is the part of each line's charge that returns only as the line resets,
 which reaches the array's fast capacitance (wire and servo input) through the feeds. 100 pF more
-on the array gave 0.21% at ff_hot in a scratch run, but the servos have no margin left for it.
-The row stays listed. The burst bench's line carries no strobe gate, so the arm gate's own kick
-is not in these figures.
+on the array gave 0.21% at ff_hot in a scratch run, but the servos had no margin left for it.
+The 1 pF pixel capacitor of note 4.16 then brought the row to 0.05 to 0.16% at every corner. The
+burst bench's line carries no strobe gate, so the arm gate's own kick is not in these figures.
 
 6.9 The replica ran faster than a lone pixel line
 -------------------------------------------------
@@ -1166,7 +1209,8 @@ the next, which belongs in the jitter estimate. The two resistors take about 190
 With the 21.6 pF row wires and the feeds and capacitors of note 6.11 on the array nodes,
 array_bias_loop gave 44.6 deg at ff_hot. The Miller capacitors were enlarged from 128 to 150 um
 (N) and from 148 to 175 um (P) square, which lowers the crossover, and the margin at ff_hot came
-back to 52.2 deg. The servos now need about 46 us (tt) to 63 us (ff_hot) after power-up.
+back to 52.2 deg. The servos then needed about 46 us (tt) to 63 us (ff_hot) after power-up. With
+the 1 pF pixel capacitors of note 4.16 they went to 300 and 350 um square.
 
 6.13 The pixel-against-replica row compared two single launches
 ---------------------------------------------------------------

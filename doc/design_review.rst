@@ -233,11 +233,12 @@ are listed in ``signoff/pending``.
      - The whole-circuit benches run every pixel 1 mV off each rail and put three photons in one
        period. rail_sensitivity measures 0.65 to 1.01 %/mV, so the pixels' starving sources must
        stay within 0.14 mV of the legs' rails (design note 6.10). Each pixel takes its biases
-       through its own 1.1 Mohm feeds with 18 fF across them, so a lone pixel now runs within
-       0.18% of the replica (from 0.6 to 3.5%) and a burst of every pixel moves the array
-       current by 0.10 to 0.60% (from 2.85 to 10.50%) against 0.2% (design notes 6.8, 6.9, 6.11).
-     - rail_sensitivity (``pixel_replica``) and burst_coupling (``burst_coupling``, listed) at
-       every corner; conversion prints the bias excursions
+       through its own 1.1 Mohm feeds with 1 pF across them, so a pixel line runs within 0.22
+       to 0.44% of the running replica and a burst of every pixel moves the array current by
+       0.05 to 0.16% (from 2.85 to 10.50%) against 0.2% (design notes 6.8, 6.9, 6.11, 4.16).
+     - rail_sensitivity (``pixel_running_replica``; ``pixel_replica``, the single launches,
+       listed) and burst_coupling (``burst_coupling``) at every corner; conversion prints the
+       bias excursions
    * - L11
      - Each whole-circuit bench spent 7 to 13 minutes locking the DLL from reset.
      - margin
@@ -263,3 +264,13 @@ are listed in ``signoff/pending``.
      - minor
      - Narrowed and stated (design notes 1.9, 3.12, 4.14, 4.15, 5.10, 6.13).
      - README; ``signoff/pending``
+   * - L15
+     - Each converting pixel line ran 1.3 to 2.6% fast against the period, and at ff_hot the
+       first bin read code -1: the pixel's feed held its line's kick, which the running
+       replica does not carry, and pixel_replica compared two single launches.
+     - blocking
+     - 1 pF across each pixel's bias nodes and servo Miller capacitors of four times the area;
+       rail_sensitivity compares against a replica running at half the clock rate (design
+       note 4.16).
+     - ``pixel_running_replica`` at every corner; conversion (``code_error_short``);
+       ``array_bias_margin``

@@ -69,25 +69,26 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | latch decision, rising against falling node (project row) | within 12 ps | -4.4 (tt), 6.7 (ss_hot), -4.8 (ss_cold), -10.3 (ff_cold), 3.1 ps (ff_hot) | latch_decision |
 | array current against the replica's, leakage included (project row) | within 0.2% | -0.04% (tt, ss_hot, ss_cold), -0.06% (ff_cold), 0.06% (ff_hot) | array_bias_mismatch |
 | array current against the replica's, sigma (project row) | at most 0.5% | 0.34% (30 fixed seeds) | array_bias_mismatch, tt |
-| array servo phase margin (project row) | at least 45 deg | 74.5 (tt), 74.6 (ss_hot), 94.9 (ss_cold), 73.6 (ff_cold), 51.7 deg (ff_hot) | array_bias_loop, single runs |
-| pixel line against a replica line, each launched once from the legs' DC bias (project row) | within 0.5% | -0.01% (tt), 0.01% (ss_hot), -0.02% (ss_cold), -0.18% (ff_cold), -0.04% (ff_hot) | rail_sensitivity, CI run at 9238a23, design note 6.13 |
-| array current while every pixel converts at once (project row) | at most 0.2% | 0.26% (tt), 0.12% (ss_hot), 0.10% (ss_cold), 0.54% (ff_cold), 0.60% (ff_hot), not met at tt and ff | burst_coupling, single runs |
-| stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.84 %/mV (tt), 0.65 (ss_hot), 0.76 (ss_cold), 1.00 (ff_cold), 0.84 (ff_hot) | rail_sensitivity, single runs |
+| array servo phase margin (project row) | at least 45 deg | 70.3 (tt), 68.1 (ss_hot), 88.5 (ss_cold), 72.5 (ff_cold), 51.3 deg (ff_hot) | array_bias_loop, single runs on commit a856cbb |
+| pixel line on the running replica's mean leg voltages against the replica running at half the clock rate (project row) | within 0.5% | 0.35% (tt), 0.34% (ss_hot), 0.44% (ss_cold), 0.33% (ff_cold), 0.22% (ff_hot), the pixel slower | rail_sensitivity, single runs on commit a856cbb, design note 4.16 |
+| pixel line on the servoed array against the replica's first launch from idle (project row) | within 0.5% | 1.69% (tt), 0.54% (ss_hot), 0.51% (ss_cold), 3.18% (ff_cold), 3.21% (ff_hot), not met, listed: the replica's first launch carries a kick that the running replica never has | rail_sensitivity, single runs on commit a856cbb, design notes 4.16 and 6.13 |
+| array current while every pixel converts at once (project row) | at most 0.2% | 0.085% (tt), 0.053% (ss_hot), 0.050% (ss_cold), 0.160% (ff_cold), 0.164% (ff_hot) | burst_coupling, single runs on commit a856cbb |
+| stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.84 %/mV (tt), 0.64 (ss_hot), 0.74 (ss_cold), 1.00 (ff_cold), 0.84 (ff_hot) | rail_sensitivity, single runs on commit a856cbb |
 | CLKW gate load of a pixel (project row) | at most 4 fF | 5.23 (tt), 4.93 (ss_hot), 4.90 (ss_cold), 5.55 (ff_cold), 5.57 fF (ff_hot), not met | clock_load, single runs |
 | CLKW edges on 27.4 pF (project row) | at most 100 ps | 58 (tt), 87 (ss_hot), 81 (ss_cold), 41 (ff_cold), 46 ps (ff_hot) | clock_insertion, single runs |
 | clock insertion, CLK to CLKW rising (array offset) | | 323 (tt), 493 (ss_hot), 488 (ss_cold), 229 (ff_cold), 245 ps (ff_hot) | clock_insertion, single runs |
 | clock power a pixel at 1 M windows/s | | 4.00 uA at tt, 3.52 to 4.59 uA over the corners | clock_insertion, single runs |
-| coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.71 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot), 85 ps at tt | boundary_offset, CI run at 9238a23 |
-| line zero against t_lat = -197 ps (project row) | within 0.15 LSB | -0.02 (tt), -0.14 (ss_hot), -0.13 (ss_cold), 0.09 (ff_cold), 0.14 LSB (ff_hot), from the line zeros of the CI run at commit 69ed56f | boundary_offset |
-| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB at tt, ss_hot and ss_cold; at ff_cold and ff_hot a start early in the first period reads code -1 (invalid), not met; one STROBE per window, stale start invalid | conversion, CI run at 69ed56f; ff_cold: single runs on the circuit of commit 8878c0f with starts 0.17 and 0.50 LSB after the code zero (design note 4.14) |
+| coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.73 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot), 89 ps at tt | boundary_offset, single runs on commit a856cbb |
+| line zero against t_lat = -197 ps (project row) | within 0.15 LSB | -0.03 (tt), -0.14 (ss_hot), -0.13 (ss_cold), 0.09 (ff_cold), 0.14 LSB (ff_hot) | boundary_offset, single runs on commit a856cbb |
+| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB (tt, ss_hot, ss_cold, ff_cold), 0 LSB (ff_hot), every start valid; one STROBE per window, stale start invalid | conversion, single runs on commit a856cbb (design notes 4.14, 4.16) |
 | code error, full window | at most 1 LSB | 0 LSB at three starts (codes 50, 504, 1021) | tdc_full, tt, CI run at 9238a23 |
 | pixel analog current at 1 M conversions/s | at most 2 uA | 0.65 uA (650 fC a conversion up to LOAD, without the clearing by CLR that follows it, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt, CI run at 9238a23, design note 4.15 |
 | DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.58 to -0.75 LSB over the corners from boundary_offset's b | boundary_offset (b), CI run at 9238a23, design note 1.9 |
 | logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
-The array servos draw 28.3 uA at tt and need 46 us after power-up and 53 us after the reset's
-release to bring the array current within 0.2% of the replica's (array_bias_loop, tt; up to
-69 us at ss_cold). The
+The array servos draw 28.3 uA at tt and need 285 us after power-up and 312 us after the reset's
+release to bring the array current within 0.2% of the replica's (array_bias_loop, tt, single run
+on commit a856cbb; 239 to 427 us over the corners). The
 replica line switches 188 fC an edge at tt and now runs at half the clock rate.
 
 ## 3 Ports
@@ -160,10 +161,10 @@ run stands close to its CPU time.
 | line_mismatch | the same deck, 30 fixed-seed mismatch samples | 34.7 min in all | not run |
 | latch_decision | real bias mirror and line cells, bisection of two strobe times | 6.5 min | 8.4 min |
 | boundary_offset | three pixels at the lock point, photons bisected through a CLKW edge | 9.7 min | 14.9 min |
-| rail_sensitivity | replica line and a pixel line, pixel rails stepped by 2 mV | 3.0 min | 4.9 min |
+| rail_sensitivity | replica line running at half the clock rate and a pixel line, lock on the running replica, pixel rails stepped by 2 mV, pixel on the replica legs' mean | 3.0 min | 4.9 min |
 | burst_coupling | one pixel line and 1023 mirrored onto the real servos | 3.1 min | 5.6 min |
 | array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 8.6 min for 30 samples | 0.3 min |
-| array_bias_loop | each servo's loop broken at its input, then start-up from power-up and reset | 0.4 min | 0.4 min |
+| array_bias_loop | each servo's loop broken at its input, then 600 us start-ups from power-up and reset | 0.4 min | 0.4 min |
 | conversion | lock point, then 13 pixels in one 8-count window | 29.1 min | 29.8 min |
 | tdc_full | lock point, then 3 pixels in one 64-count window | 37.0 min | not run |
 
