@@ -15,7 +15,7 @@ from cestdc.spice import ROOT
 CONFIG  = "sweeps/crossed.toml"
 CORNERS = ["ss_cold_hv", "ff_hot_lv", "sf", "fs", "ss_hot_fast_rc", "ff_cold_slow_rc"]
 BENCHES = ["line_range", "line_delay", "latch_decision", "buffer_ac", "front_end",
-           "clock_insertion", "dll_lock"]
+           "clock_insertion", "dll_lock", "array_bias_loop", "rail_sensitivity"]
 RESULT  = ROOT / "doc" / "crossed_corners.csv"
 
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -40,14 +40,12 @@ def parse(bench, corner, text):
     return records
 
 
-def run_bench(bench, corners):
-    """One bench at every corner, one after another, since a bench's runs share one folder."""
-    records = []
-    for corner in corners:
-        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
-                              capture_output=True, text=True)
-        records += parse(bench, corner, done.stdout + done.stderr)
-    return records
+def run_bench(bench, corner):
+    """One bench at one corner, in a run folder of its own."""
+    out = ROOT / "build" / "crossed" / bench / corner
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    return parse(bench, corner, done.stdout + done.stderr)
 
 
 def main(argv=None):
@@ -59,8 +57,9 @@ def main(argv=None):
     benches = args.bench or BENCHES
     corners = args.corner or CORNERS
 
+    pairs = [(bench, corner) for bench in benches for corner in corners]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda bench: run_bench(bench, corners), benches))
+        results = list(pool.map(lambda pair: run_bench(*pair), pairs))
     records = [record for result in results for record in result]
 
     kept = []

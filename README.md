@@ -186,8 +186,9 @@ Each block's shortest bench was also run once at six crossed corners outside the
 (`make crossed`, configuration `sweeps/crossed.toml`, every figure in `doc/crossed_corners.csv`):
 ss at -20 C with 1.32 V, ff at 85 C with 1.08 V, sf and fs at 25 C with 1.20 V, and ss at 85 C
 with best-case passives against ff at -20 C with worst-case passives. The runs were made at
-commits 821b22d to 2954261, before the servo clamps of design note 6.6. The table summarises
-them.
+commits 821b22d to 2954261, before the servo clamps of design note 6.6, except those of
+array_bias_loop and rail_sensitivity, which were made on the circuit of commit a856cbb (each
+bench and corner in a run folder of its own). The table summarises them.
 
 | bench | crossed corners | result |
 |---|---|---|
@@ -196,6 +197,8 @@ them.
 | latch_decision | sf, fs, ss at 1.32 V, ff at 1.08 V | 39.0 ps (sf), -41.2 ps (fs) and 22.2 ps (ss, 1.32 V) against 12 ps, not met; -7.8 ps at ff, 1.08 V |
 | buffer_ac | all six | 75.8 to 80.7 deg, met |
 | dll_lock | all six | lock in 75 to 91 cycles, replica error 0.06 to 0.49%, met |
+| array_bias_loop | all six | servo margin 47.8 deg (ss, 85 C, best-case passives) to 98.6 deg, met; ready 274 to 508 us after power-up and 294 to 458 us after the reset's release |
+| rail_sensitivity | all six | pixel line against the running replica 0.32 to 0.49%, met; against the replica's first launch 0.52 to 3.37%, not met, as at the locked corners (listed as pixel_replica) |
 | front_end, clock_insertion | all six | no rows: HIT 53 to 77 ps after the avalanche, dead time 8.5 to 25.8 ns, insertion 184 to 395 ps (rising CLKW) |
 | conversion, tdc_full | none | not run, 20 CPU minutes or more each |
 
