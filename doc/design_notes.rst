@@ -694,7 +694,8 @@ that early in the first period, 0.5 LSB after t_lat, and it read code 0 at ff_co
 9238a23. Those single runs put the kit flip-flops' clock-to-Q on the logic's outputs, which
 conversion's harness leaves out. The row was listed at both ff corners until the 1 pF pixel
 capacitor of note 4.16, with which single runs of conversion read 1 LSB at tt, ss_hot, ss_cold
-and ff_cold and 0 LSB at ff_hot, every start valid (commit a856cbb).
+and ff_cold and 0 LSB at ff_hot, every start valid (commit a856cbb, repeated by the CI run at
+165c3c7).
 
 4.15 The pixel current left out the clearing
 --------------------------------------------
@@ -778,7 +779,8 @@ bin reads code -1: this is the loss of the first bin of note 4.14. Three attempt
 Kept: the 1 pF of attempt 1 with servo Miller capacitors of four times the area (300 and 350 um
 square, about 130 and 180 pF), which lowers the crossovers to 2.8 to 7.8 kHz, under the array node
 pole that the 1 nF brings down, at the same tail currents, so the DLL current does not change.
-Single runs (signoff sim) of the circuit of commit a856cbb gave:
+Single runs (signoff sim) of the circuit of commit a856cbb gave the figures below, and the
+clean-clone CI run at commit 165c3c7 repeated each of them:
 
 .. list-table::
    :header-rows: 1

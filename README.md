@@ -47,18 +47,18 @@ pixels' 1 nF of bias capacitance behind the feeds.
 ## 2 Results
 
 The fine line is extracted from its drawing in every figure below, and every other block is
-simulated from its schematic. The figures come from a clean-clone `.ci/run` at commit bcfdd87
+simulated from its schematic. The figures come from the clean-clone `.ci/run` at commit 165c3c7
 unless the bench column says otherwise, and each can be repeated with
-`signoff sim signoff/cestdc.toml BENCH --corner CORNER`. The dll_lock figures come from single
-runs of each corner after `reltol=1e-4` was added to its deck (design note 6.7), because that CI
-run stopped dll_lock at ss_hot. The rows of the specification that are not met or not measured
-are listed, with their reasons, in `signoff/pending`, which CI prints.
+`signoff sim signoff/cestdc.toml BENCH --corner CORNER`. Every figure of the table that the bench
+column does not date was read back from that run's logs at each corner. The rows of the
+specification that are not met or not measured are listed, with their reasons, in
+`signoff/pending`, which CI prints.
 
 | row or figure | specification | result | bench |
 |---|---|---|---|
-| DLL lock time | at most 200 cycles | 87 (tt), 89 (ss_hot), 71 (ss_cold), 91 (ff_cold), 97 (ff_hot) | dll_lock, single runs |
-| replica delay error | at most 1.5%, designed to 1.0% | 0.21% (tt), 0.41% (ss_hot), 0.12% (ss_cold), 0.16% (ff_cold), 0.49% (ff_hot) | dll_lock, single runs |
-| DLL current at tt | at most 250 uA, designed to 225 uA | 241.5 uA, 16.5 uA over the design value | dll_lock, tt, single run |
+| DLL lock time | at most 200 cycles | 87 (tt), 89 (ss_hot), 71 (ss_cold), 91 (ff_cold), 97 (ff_hot) | dll_lock |
+| replica delay error | at most 1.5%, designed to 1.0% | 0.21% (tt), 0.41% (ss_hot), 0.12% (ss_cold), 0.16% (ff_cold), 0.49% (ff_hot) | dll_lock |
+| DLL current at tt | at most 250 uA, designed to 225 uA | 241.5 uA, 16.5 uA over the design value | dll_lock, tt |
 | replica buffer phase margin | at least 60 deg | 73.7 to 82.7 deg over the five corners | buffer_ac |
 | line delay, VCTRL on VDD (project row) | at most 0.7 periods | 0.42 (tt), 0.66 (ss_hot and ss_cold), 0.28 and 0.30 (ff) | line_range |
 | line delay, VCTRL on VSS (project row) | at least 1.4 periods | 2.7 (ff_cold) to 4.1 (ss_cold) | line_range |
@@ -69,26 +69,26 @@ are listed, with their reasons, in `signoff/pending`, which CI prints.
 | latch decision, rising against falling node (project row) | within 12 ps | -4.4 (tt), 6.7 (ss_hot), -4.8 (ss_cold), -10.3 (ff_cold), 3.1 ps (ff_hot) | latch_decision |
 | array current against the replica's, leakage included (project row) | within 0.2% | -0.04% (tt, ss_hot, ss_cold), -0.06% (ff_cold), 0.06% (ff_hot) | array_bias_mismatch |
 | array current against the replica's, sigma (project row) | at most 0.5% | 0.34% (30 fixed seeds) | array_bias_mismatch, tt |
-| array servo phase margin (project row) | at least 45 deg | 70.3 (tt), 68.1 (ss_hot), 88.5 (ss_cold), 72.5 (ff_cold), 51.3 deg (ff_hot) | array_bias_loop, single runs on commit a856cbb |
-| pixel line on the running replica's mean leg voltages against the replica running at half the clock rate (project row) | within 0.5% | 0.35% (tt), 0.34% (ss_hot), 0.44% (ss_cold), 0.33% (ff_cold), 0.22% (ff_hot), the pixel slower | rail_sensitivity, single runs on commit a856cbb, design note 4.16 |
-| pixel line on the servoed array against the replica's first launch from idle (project row) | within 0.5% | 1.69% (tt), 0.54% (ss_hot), 0.51% (ss_cold), 3.18% (ff_cold), 3.21% (ff_hot), not met, listed: the replica's first launch carries a kick that the running replica never has | rail_sensitivity, single runs on commit a856cbb, design notes 4.16 and 6.13 |
-| array current while every pixel converts at once (project row) | at most 0.2% | 0.085% (tt), 0.053% (ss_hot), 0.050% (ss_cold), 0.160% (ff_cold), 0.164% (ff_hot) | burst_coupling, single runs on commit a856cbb |
-| stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.84 %/mV (tt), 0.64 (ss_hot), 0.74 (ss_cold), 1.00 (ff_cold), 0.84 (ff_hot) | rail_sensitivity, single runs on commit a856cbb |
-| CLKW gate load of a pixel (project row) | at most 4 fF | 5.23 (tt), 4.93 (ss_hot), 4.90 (ss_cold), 5.55 (ff_cold), 5.57 fF (ff_hot), not met | clock_load, single runs |
-| CLKW edges on 27.4 pF (project row) | at most 100 ps | 58 (tt), 87 (ss_hot), 81 (ss_cold), 41 (ff_cold), 46 ps (ff_hot) | clock_insertion, single runs |
-| clock insertion, CLK to CLKW rising (array offset) | | 323 (tt), 493 (ss_hot), 488 (ss_cold), 229 (ff_cold), 245 ps (ff_hot) | clock_insertion, single runs |
-| clock power a pixel at 1 M windows/s | | 4.00 uA at tt, 3.52 to 4.59 uA over the corners | clock_insertion, single runs |
-| coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.73 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot), 89 ps at tt | boundary_offset, single runs on commit a856cbb |
-| line zero against t_lat = -197 ps (project row) | within 0.15 LSB | -0.03 (tt), -0.14 (ss_hot), -0.13 (ss_cold), 0.09 (ff_cold), 0.14 LSB (ff_hot) | boundary_offset, single runs on commit a856cbb |
-| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB (tt, ss_hot, ss_cold, ff_cold), 0 LSB (ff_hot), every start valid; one STROBE per window, stale start invalid | conversion, single runs on commit a856cbb (design notes 4.14, 4.16) |
-| code error, full window | at most 1 LSB | 0 LSB at three starts (codes 50, 504, 1021) | tdc_full, tt, CI run at 9238a23 |
-| pixel analog current at 1 M conversions/s | at most 2 uA | 0.65 uA (650 fC a conversion up to LOAD, without the clearing by CLR that follows it, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt, CI run at 9238a23, design note 4.15 |
-| DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.58 to -0.75 LSB over the corners from boundary_offset's b | boundary_offset (b), CI run at 9238a23, design note 1.9 |
+| array servo phase margin (project row) | at least 45 deg | 70.3 (tt), 68.1 (ss_hot), 88.5 (ss_cold), 72.5 (ff_cold), 51.3 deg (ff_hot) | array_bias_loop |
+| pixel line on the running replica's mean leg voltages against the replica running at half the clock rate (project row) | within 0.5% | 0.35% (tt), 0.34% (ss_hot), 0.44% (ss_cold), 0.33% (ff_cold), 0.22% (ff_hot), the pixel slower | rail_sensitivity, design note 4.16 |
+| pixel line on the servoed array against the replica's first launch from idle (project row) | within 0.5% | 1.69% (tt), 0.54% (ss_hot), 0.51% (ss_cold), 3.18% (ff_cold), 3.21% (ff_hot), not met, listed: the replica's first launch carries a kick that the running replica never has | rail_sensitivity, design notes 4.16 and 6.13 |
+| array current while every pixel converts at once (project row) | at most 0.2% | 0.085% (tt), 0.053% (ss_hot), 0.050% (ss_cold), 0.160% (ff_cold), 0.164% (ff_hot) | burst_coupling |
+| stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.84 %/mV (tt), 0.64 (ss_hot), 0.74 (ss_cold), 1.00 (ff_cold), 0.84 (ff_hot) | rail_sensitivity |
+| CLKW gate load of a pixel (project row) | at most 4 fF | 5.23 (tt), 4.93 (ss_hot), 4.90 (ss_cold), 5.55 (ff_cold), 5.57 fF (ff_hot), not met | clock_load |
+| CLKW edges on 27.4 pF (project row) | at most 100 ps | 58 (tt), 87 (ss_hot), 81 (ss_cold), 41 (ff_cold), 46 ps (ff_hot) | clock_insertion |
+| clock insertion, CLK to CLKW rising (array offset) | | 323 (tt), 493 (ss_hot), 488 (ss_cold), 229 (ff_cold), 245 ps (ff_hot) | clock_insertion |
+| clock power a pixel at 1 M windows/s | | 4.00 uA at tt, 3.52 to 4.59 uA over the corners | clock_insertion |
+| coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.73 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot), 84 ps at tt | boundary_offset |
+| line zero against t_lat = -197 ps (project row) | within 0.15 LSB | -0.03 (tt), -0.14 (ss_hot), -0.13 (ss_cold), 0.09 (ff_cold), 0.14 LSB (ff_hot) | boundary_offset |
+| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB (tt, ss_hot, ss_cold, ff_cold), 0 LSB (ff_hot), every start valid; one STROBE per window, stale start invalid | conversion (design notes 4.14, 4.16) |
+| code error, full window | at most 1 LSB | 0 LSB at three starts (codes 50, 504, 1021) | tdc_full, tt |
+| pixel analog current at 1 M conversions/s | at most 2 uA | 0.65 uA (650 fC a conversion up to LOAD, without the clearing by CLR that follows it, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt, design note 4.15 |
+| DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.58 to -0.75 LSB over the corners from boundary_offset's b | boundary_offset (b), design note 1.9 |
 | logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
 The array servos draw 28.3 uA at tt and need 285 us after power-up and 312 us after the reset's
-release to bring the array current within 0.2% of the replica's (array_bias_loop, tt, single run
-on commit a856cbb; 239 to 427 us over the corners). The
+release to bring the array current within 0.2% of the replica's (array_bias_loop, tt; 239 to
+427 us over the corners). The
 replica line switches 188 fC an edge at tt and now runs at half the clock rate.
 
 ## 3 Ports
@@ -130,7 +130,7 @@ The figures rest on the following assumptions.
 |---|---|
 | SPAD (bench model) | 30 fF cathode capacitance with routing, 10 V breakdown (anode at -10 V, excess bias equal to VDD), 1 kohm series resistance, 40 uA latching current |
 | quench gate bias VQ | 0.2 V |
-| array | 32 x 32 pixels at a 112 um pitch, no narrower than the drawn fine line; each row's CLKW, VBN and VBP wires and their spines, 118 mm on Metal3 at 0.183 fF/um (21.6 pF, the OpenROAD flow scripts' ihp-sg13g2 RC table); 5.6 fF of CLKW gate a pixel, so 27.4 pF on CLKW; 20,480 starving gates behind the pixels' feeds on each bias line; 1 pF on WIN and CLR; wire resistance not modelled (`cestdc/design.py`) |
+| array | 32 x 32 pixels at a 112 um pitch, no narrower than the drawn fine line; each row's CLKW, VBN and VBP wires and their spines, 118 mm on Metal3 at 0.183 fF/um (21.6 pF, the OpenROAD flow scripts' ihp-sg13g2 RC table); 5.6 fF of CLKW gate a pixel, so 27.4 pF on CLKW; 20,480 starving gates behind the pixels' feeds on each bias line, with 1 pF across the two bias lines in each pixel; 1 pF on WIN and CLR; wire resistance not modelled (`cestdc/design.py`) |
 | reference plane of the code | edge 0 at the pixel's CLKW input; the clock insertion delay of the periphery is an array offset given per corner |
 | latency constant t_lat | -197 ps, one value at every corner, in the middle of the line zeros that boundary_offset finds (`cestdc/design.py`) |
 | rail difference, pixels' starving sources against the legs' rails | at most 0.14 mV with both rails off together, 0.26 mV (ground alone), 0.28 mV (supply alone), from rail_sensitivity (design note 6.10); the whole-circuit benches run every pixel 1 mV off each rail |
@@ -146,39 +146,36 @@ The whole-circuit benches find the DLL's lock point by two VCTRL sweeps on the r
 the whole circuit from it with `.ic`. Every block then runs as transistors, closed-loop, with the
 logic co-simulated in Icarus and one pixel per photon side by side, and the bench prints how far
 VCTRL moves from the lock point. The table lists the benches and the wall time of each run at
-tt and at ss_cold in the clean-clone run at commit 69ed56f (`python3 -m cestdc.runtimes`). Every
-run is a single ngspice thread, and at most eight ran on the eight cores, so the wall time of a
-run stands close to its CPU time.
+tt and at ss_cold in the clean-clone run at commit 165c3c7 (`python3 -m cestdc.runtimes`). Every
+run is a single ngspice thread. For about its first 25 minutes a crossed-corner sweep of three more
+runs shared the eight cores with it, so the wall times of that part (dll_lock, conversion,
+tdc_full and line_mismatch among them) stand above their CPU times.
 
 | bench | what runs | tt | ss_cold |
 |---|---|---|---|
-| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 13.8 min | 13.1 min |
+| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 21.7 min | 21.4 min |
 | buffer_ac | replica buffer, loop broken at its output, four control voltages | under 0.1 min | under 0.1 min |
 | clock_insertion | clock gate on the array's CLKW load, one 64-period window | 0.1 min | 0.1 min |
-| clock_load | two pixels, idle and holding DONE, CLKW charge of each edge | 0.3 min | 0.5 min |
-| line_range | bias mirror and replica line, VCTRL on each rail, lock-point search and gain | 2.2 min | 3.1 min |
-| line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 1.1 min | 1.3 min |
-| line_mismatch | the same deck, 30 fixed-seed mismatch samples | 34.7 min in all | not run |
-| latch_decision | real bias mirror and line cells, bisection of two strobe times | 6.5 min | 8.4 min |
-| boundary_offset | three pixels at the lock point, photons bisected through a CLKW edge | 9.7 min | 14.9 min |
-| rail_sensitivity | replica line running at half the clock rate and a pixel line, lock on the running replica, pixel rails stepped by 2 mV, pixel on the replica legs' mean | 3.0 min | 4.9 min |
-| burst_coupling | one pixel line and 1023 mirrored onto the real servos | 3.1 min | 5.6 min |
-| array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 8.6 min for 30 samples | 0.3 min |
-| array_bias_loop | each servo's loop broken at its input, then 600 us start-ups from power-up and reset | 0.4 min | 0.4 min |
-| conversion | lock point, then 13 pixels in one 8-count window | 29.1 min | 29.8 min |
-| tdc_full | lock point, then 3 pixels in one 64-count window | 37.0 min | not run |
+| clock_load | two pixels, idle and holding DONE, CLKW charge of each edge | 0.2 min | 0.3 min |
+| line_range | bias mirror and replica line, VCTRL on each rail, lock-point search and gain | 2.2 min | 3.4 min |
+| line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 0.9 min | 1.2 min |
+| line_mismatch | the same deck, 30 fixed-seed mismatch samples | 35.8 min in all | not run |
+| latch_decision | real bias mirror and line cells, bisection of two strobe times | 5.7 min | 7.8 min |
+| boundary_offset | three pixels at the lock point, photons bisected through a CLKW edge | 7.2 min | 10.8 min |
+| rail_sensitivity | replica line running at half the clock rate and a pixel line, lock on the running replica, pixel rails stepped by 2 mV, pixel on the replica legs' mean | 3.6 min | 4.9 min |
+| burst_coupling | one pixel line and 1023 mirrored onto the real servos | 2.3 min | 3.7 min |
+| array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 6.3 min for 30 samples | 0.2 min |
+| array_bias_loop | each servo's loop broken at its input, then 600 us start-ups from power-up and reset | 0.7 min | 0.6 min |
+| conversion | lock point, then 13 pixels in one 8-count window | 40.2 min | 38.7 min |
+| tdc_full | lock point, then 3 pixels in one 64-count window | 34.6 min | not run |
 
-That run took 57 minutes on 8 cores and 446 CPU minutes in all, more than twice the 200 CPU
-minutes CI aims at, and ended in SIGNOFF FAIL. Its spec check passed 20 of 34 items. The one
-failure not listed in `signoff/pending` was the line zero against t_lat at ss_hot (-0.152 LSB
-against 0.15), which the move of t_lat from -195 to -197 ps after it centres. conversion at
-ff_hot read code -1 for its first start (design note 4.14, listed), and the ngspice fault of
-earlier runs (design note 4.13) did not recur. The planted fault was caught, pytest and the logic
-testbench passed, and `make` stopped before `signoff/fine_line.toml`, so `make signoff` now runs
-both configurations before it fails. A second clean-clone run at commit 1cdfd49, with that
-t_lat, ended `signoff/cestdc.toml` in SIGNOFF OPEN with 21 of 34 spec items passed, every failure
-listed in `signoff/pending`. `signoff run signoff/fine_line.toml` on the same tree gave SIGNOFF
-PASS (DRC, LVS, extraction, the layout fault, and 3.57% extracted stage mismatch over 30 seeds). The drawn fine line has a configuration of its own,
+That run took 67 minutes on 8 cores and 445 CPU minutes in all, more than twice the 200 CPU
+minutes CI aims at. `signoff/cestdc.toml` ended in SIGNOFF OPEN with 23 of 35 spec items passed,
+every failure listed in `signoff/pending`, and the planted fault caught; `signoff/fine_line.toml`
+gave SIGNOFF PASS (DRC, LVS, extraction, the layout fault, and 3.57% extracted stage mismatch over
+30 seeds). pytest and the logic testbench passed. code_error_short and burst_coupling, listed
+before the pixel capacitor of design note 4.16, were met at every corner, and the ngspice fault of
+design note 4.13 did not recur. The drawn fine line has a configuration of its own,
 `signoff/fine_line.toml`, which judges the extracted line's stage mismatch over 30 fixed seeds
 and its DRC, LVS and layout fault.
 
