@@ -118,6 +118,41 @@ invalid. No committed bench meets the case: the logic testbench drives each pixe
 that strobes it, and conversion and tdc_full place no photon in the last b of a window. Nothing
 is changed yet; the dnl row is listed with it.
 
+1.10 A pixel loads CLKW with more than 4 fF
+-------------------------------------------
+
+A pixel presents 4.90 (ss_cold) to 5.57 fF (ff_hot) to CLKW against the 4 fF row, from 3.5 um of
+CLKW gate in the strobe gate: the local inverter (0.45 um), the decision latch's input gate
+(0.8 um) and hold loop (0.6 um), and the strobe NAND (0.5 and 1.15 um). Three attempts were run in
+scratch copies of the circuit of commit c7dd2a8, with clock_load at every corner and
+boundary_offset at the corners named; none is in the design yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CLKW load
+     - line zero (t_lat is -197 ps)
+     - b
+   * - 1: the latch's input gate and hold loop at half width (0.4 and 0.3 um)
+     - 4.01 (ss_cold) to 4.61 fF (ff_hot), not met
+     - -200 (tt), -216 (ss_hot), -180 ps (ff_hot)
+     - 0.37 to 0.62 LSB
+   * - 2: the NAND's CLKW devices narrowed (0.3 and 0.6 um), its EN device widened to 2.3 um
+     - 3.88 (ss_cold) to 4.33 fF (ff_hot), not met at tt and ff
+     - -185 (tt), -186 (ss_hot), -169 ps (ff_hot)
+     - 0.71 to 1.0004 LSB, over the 1 LSB row at ss_hot
+   * - 3: both
+     - 2.98 (ss_cold) to 3.36 fF (ff_hot), met
+     - -185 (tt), -189 (ss_hot), -189 (ss_cold), -176 (ff_cold), -169 ps (ff_hot)
+     - 0.47 to 0.86 LSB
+
+The third meets the row, with the line zeros 20 ps apart, so t_lat would move to about -179 ps and
+the latency spread would be about 0.08 LSB either side. A photon just ahead of the capture
+boundary is then strobed 23 ps (ff_hot) to 265 ps (ss_cold) late (note 1.8), and reads stage 1 as
+passed at tt, ss_hot and ss_cold only. It is not taken into the design in this change, because
+conversion, tdc_full and the whole sign-off have not been run on it, and the row stays listed.
+
 2 Fine line
 ===========
 

@@ -74,7 +74,7 @@ specification that are not met or not measured are listed, with their reasons, i
 | pixel line on the servoed array against the replica's first launch from idle (project row) | within 0.5% | 1.69% (tt), 0.54% (ss_hot), 0.51% (ss_cold), 3.18% (ff_cold), 3.21% (ff_hot), not met, listed: the replica's first launch carries a kick that the running replica never has | rail_sensitivity, design notes 4.16 and 6.13 |
 | array current while every pixel converts at once (project row) | at most 0.2% | 0.085% (tt), 0.053% (ss_hot), 0.050% (ss_cold), 0.160% (ff_cold), 0.164% (ff_hot) | burst_coupling |
 | stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.84 %/mV (tt), 0.64 (ss_hot), 0.74 (ss_cold), 1.00 (ff_cold), 0.84 (ff_hot) | rail_sensitivity |
-| CLKW gate load of a pixel (project row) | at most 4 fF | 5.23 (tt), 4.93 (ss_hot), 4.90 (ss_cold), 5.55 (ff_cold), 5.57 fF (ff_hot), not met | clock_load |
+| CLKW gate load of a pixel (project row) | at most 4 fF | 5.23 (tt), 4.93 (ss_hot), 4.90 (ss_cold), 5.55 (ff_cold), 5.57 fF (ff_hot), not met (design note 1.10) | clock_load |
 | CLKW edges on 27.4 pF (project row) | at most 100 ps | 58 (tt), 87 (ss_hot), 81 (ss_cold), 41 (ff_cold), 46 ps (ff_hot) | clock_insertion |
 | clock insertion, CLK to CLKW rising (array offset) | | 323 (tt), 493 (ss_hot), 488 (ss_cold), 229 (ff_cold), 245 ps (ff_hot) | clock_insertion |
 | clock power a pixel at 1 M windows/s | | 4.00 uA at tt, 3.52 to 4.59 uA over the corners | clock_insertion |
