@@ -705,8 +705,8 @@ and its resident size stays near 0.5 GB. The fault lies in a list search of ngsp
 compare that walks a linked list), which suggests memory that ngspice overwrote or freed
 earlier. The cause is not found, and the row stays listed.
 
-4.14 The first bin is lost at ff_cold and ff_hot
-------------------------------------------------
+4.14 The first bin at ff_cold and ff_hot
+----------------------------------------
 
 In the clean-clone run at commit 69ed56f, conversion at ff_hot read code -1 (invalid) for the
 start 0.5 LSB after t_lat, which must give code 0, and the starts at fine phases of 0.1 and 0.3
@@ -731,6 +731,19 @@ conversion's harness leaves out. The row was listed at both ff corners until the
 capacitor of note 4.16, with which single runs of conversion read 1 LSB at tt, ss_hot, ss_cold
 and ff_cold and 0 LSB at ff_hot, every start valid (commit a856cbb, repeated by the CI run at
 165c3c7).
+
+ff_cold now keeps its first bin. At ff_hot a photon just after the code zero still reads code -1
+with VALID low and is lost, which the conversion bench does not reach, because its first start
+lies 0.5 LSB after t_lat. Single runs of the whole circuit of commit 477f374, set up as above with
+the kit flip-flops' clock-to-Q on the logic's outputs and the pixels on the replica legs' rails,
+read code -1 with VALID low at ff_hot for photons 0.05 to 0.30 LSB after the code zero and code 0
+at 0.40 LSB, and one code low for photons at fine phase 0.14 in later periods (28.14 to 126.14
+LSB). With the pixels 1 mV off each rail the loss reached up to 0.20 LSB. The pixel lines there
+ran about 0.6% fast against the CLKW period, the DLL's replica 0.44% fast at the end of its lock
+run. At ff_cold the same runs read every start at its ideal code, the start 0.17 LSB after the
+code zero included. The code error row stays met, since code -1 lies one LSB from code 0; the
+window's first code is then narrower than one LSB at ff_hot, which the dnl row carries in
+``signoff/pending`` beside the last code's width (note 1.9).
 
 4.15 The pixel current left out the clearing
 --------------------------------------------
@@ -852,7 +865,8 @@ clean-clone CI run at commit 165c3c7 repeated each of them:
      - 0.22%
 
 conversion read 1 LSB at ff_cold (the start 10 ps before edge 4 reads 64) and 0 LSB at ff_hot,
-every start valid, where ff_hot had read code -1. The servos now need 250 to 430 us after power-up
+every start valid, where ff_hot had read code -1 (a photon just after the code zero still loses
+its start at ff_hot, note 4.14). The servos now need 250 to 430 us after power-up
 instead of 46 to 69 us, and array_bias_loop runs its start-ups for 600 us. The capacitor takes 676
 um2 of MIM in each pixel, over its other circuits, and the two Miller capacitors 0.21 mm2 in the
 periphery. The same capacitor holds a burst of conversions off the array, so burst_coupling, listed

@@ -274,3 +274,9 @@ are listed in ``signoff/pending``.
        note 4.16).
      - ``pixel_running_replica`` at every corner; conversion (``code_error_short``);
        ``array_bias_margin``
+   * - L16
+     - Documents said every start stayed valid at ff_hot, where a photon just after the code
+       zero still reads code -1 with VALID low.
+     - minor
+     - Stated as a first code narrower than one LSB (design note 4.14).
+     - README; dnl in ``signoff/pending``

@@ -80,7 +80,7 @@ specification that are not met or not measured are listed, with their reasons, i
 | clock power a pixel at 1 M windows/s | | 4.00 uA at tt, 3.52 to 4.59 uA over the corners | clock_insertion |
 | coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.73 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot), 84 ps at tt | boundary_offset |
 | line zero against t_lat = -197 ps (project row) | within 0.15 LSB | -0.03 (tt), -0.14 (ss_hot), -0.13 (ss_cold), 0.09 (ff_cold), 0.14 LSB (ff_hot) | boundary_offset |
-| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB (tt, ss_hot, ss_cold, ff_cold), 0 LSB (ff_hot), every start valid; one STROBE per window, stale start invalid | conversion (design notes 4.14, 4.16) |
+| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB (tt, ss_hot, ss_cold, ff_cold), 0 LSB (ff_hot), every start valid; at ff_hot a photon just after the code zero still reads code -1 with VALID low and is lost, so the window's first code is narrower than one LSB there; one STROBE per window, stale start invalid | conversion (design notes 4.14, 4.16) |
 | code error, full window | at most 1 LSB | 0 LSB at three starts (codes 50, 504, 1021) | tdc_full, tt |
 | pixel analog current at 1 M conversions/s | at most 2 uA | 0.65 uA (650 fC a conversion up to LOAD, without the clearing by CLR that follows it, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt, design note 4.15 |
 | DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.58 to -0.75 LSB over the corners from boundary_offset's b | boundary_offset (b), design note 1.9 |
