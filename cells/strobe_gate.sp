@@ -30,9 +30,10 @@ XMa6 arm2  strobeb an    VSS sg13_lv_nmos w=1.20u l=0.13u as=0.348p ad=0.348p ps
 XMc1 clkwb CLKW  VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMc2 clkwb CLKW  VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 
-* input transmission gate
-XMt1 latch clkwb armb  VSS sg13_lv_nmos w=0.80u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
-XMt2 latch CLKW  armb  VDD sg13_lv_pmos w=0.80u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+* input transmission gate, narrow: its CLKW gate is pixel clock load, and
+* it only passes armb onto the latch node and EN's gates
+XMt1 latch clkwb armb  VSS sg13_lv_nmos w=0.40u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
+XMt2 latch CLKW  armb  VDD sg13_lv_pmos w=0.40u l=0.13u as=0.116p ad=0.116p ps=1.38u pd=1.38u
 
 * EN drives the NAND below and the capture register clock
 XMe1 EN    latch VDD   VDD sg13_lv_pmos w=1.60u l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u
@@ -41,12 +42,14 @@ XMe2 EN    latch VSS   VSS sg13_lv_nmos w=0.80u l=0.13u as=0.232p ad=0.232p ps=2
 * hold loop, closed while CLKW is high
 * A HIT that arrives with the closing edge leaves the latch undecided, and
 * STROBE and the capture follow EN however late it resolves. The loop is
-* wide, so that it regenerates inside the 150 ps for which the count at the
-* pixel holds after the edge.
+* inverter is wide, so that it regenerates inside the 150 ps for which the
+* count at the pixel holds after the edge; the loop's switches are narrow,
+* since their CLKW gate is pixel clock load and they only feed the small
+* latch node.
 XMk1 hold  EN    VDD   VDD sg13_lv_pmos w=1.20u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMk2 hold  EN    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMk3 latch CLKW  hold  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMk4 latch clkwb hold  VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMk3 latch CLKW  hold  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMk4 latch clkwb hold  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * ------------------------------------------------------------------
 * Strobe: set by EN . CLKW, held until CLR
@@ -59,15 +62,18 @@ XMr2 clrb    CLR     VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p p
 
 * the pull-up only restores strobeb after CLR
 XMs1 sp      EN      VDD  VDD sg13_lv_pmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMs2 sp      CLKW    VDD  VDD sg13_lv_pmos w=0.50u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* CLKW PMOS narrow: pixel clock load
+XMs2 sp      CLKW    VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMs3 strobeb STROBE  sp   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMs4 strobeb clrb    sp   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 * CLKW is the late input, next to the output. The pull-down is narrow on
 * purpose: the strobe delay it sets grows at ss as the sense latches' lag
-* does, which holds the in-pixel latency within its spread, and XMs5 is most
-* of the pixel's CLKW load.
-XMs5 strobeb CLKW    s1   VSS sg13_lv_nmos w=1.15u l=0.13u as=0.3335p ad=0.3335p ps=2.88u pd=2.88u
-XMs6 s1      EN      VSS  VSS sg13_lv_nmos w=1.15u l=0.13u as=0.3335p ad=0.3335p ps=2.88u pd=2.88u
+* does, which holds the in-pixel latency within its spread. XMs5 carries
+* the pixel's largest CLKW gate, so it is narrowed to keep the pixel under
+* 4 fF of clock load; XMs6 (EN, static by the edge) is widened to keep the
+* stack's pull-down near the old strength.
+XMs5 strobeb CLKW    s1   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMs6 s1      EN      VSS  VSS sg13_lv_nmos w=2.30u l=0.13u as=0.667p ad=0.667p ps=5.18u pd=5.18u
 XMs7 strobeb STROBE  s2   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 XMs8 s2      clrb    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.044p ad=0.044p ps=0.88u pd=0.88u
 

@@ -13,8 +13,8 @@ PIXELS  = ROWS * COLUMNS   # one periphery serves the whole array
 
 # Latency from the SPAD trigger to the code's zero, against edge 0 at the
 # pixel's CLKW input. One value for every corner and bench, in the middle of
-# what boundary_offset finds: -214.0 ps (ss_hot) to -179.6 ps (ff_hot).
-T_LAT   = -197e-12   # s
+# what boundary_offset finds: -191.0 ps (ss_cold) to -169.7 ps (ff_hot).
+T_LAT   = -180e-12   # s
 
 # Conversion rate of the power figure
 RATE    = 1e6        # conversions/s
@@ -23,8 +23,8 @@ RATE    = 1e6        # conversions/s
 # Array clock load
 # ------------------------------------------------------------------
 # CLKW gate load of one pixel, at or above what clock_load measures at
-# every corner: 5.57 fF at ff_hot with DONE held, 4.90 fF at ss_cold
-PIXEL_CLOCK_LOAD = 5.6e-15      # F
+# every corner: 3.36 fF at ff_hot with DONE held, 2.98 fF at ss_cold
+PIXEL_CLOCK_LOAD = 3.4e-15      # F
 
 # Row wires. The pixels are taken as square and no narrower than the drawn
 # fine line (110.7 um, README.md, 1 Block diagram). Each row has its own

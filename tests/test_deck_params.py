@@ -31,10 +31,10 @@ def test_committed_file_matches_the_design_constants():
 
 def test_values_survive_the_round_trip():
     values = parameters(deck_params.render())
-    assert values["period"] == pytest.approx(2e-9, rel=1e-6)
+    assert values["period"] == pytest.approx(2e-9, rel=1e-6, abs=0)
     assert values["full"] == 64 and values["pixels"] == 1024
-    assert values["array_clock_load"] == pytest.approx(design.ARRAY_CLOCK_LOAD, rel=1e-5)
-    assert values["pixel_clock_load"] == pytest.approx(design.PIXEL_CLOCK_LOAD, rel=1e-6)
+    assert values["array_clock_load"] == pytest.approx(design.ARRAY_CLOCK_LOAD, rel=1e-5, abs=0)
+    assert values["pixel_clock_load"] == pytest.approx(design.PIXEL_CLOCK_LOAD, rel=1e-6, abs=0)
 
 
 def test_small_values_keep_their_sign_and_size():
@@ -66,14 +66,15 @@ def test_an_unknown_argument_is_refused():
 # ------------------------------------------------------------------
 
 def test_array_load_is_gates_and_row_wires():
-    # 1024 gates of 5.6 fF and 1056 pitches of 112 um at 0.183 fF/um
-    assert design.CLOCK_WIRE == pytest.approx(21.64e-12, rel=1e-3)
-    assert design.ARRAY_CLOCK_LOAD == pytest.approx(5.734e-12 + 21.64e-12, rel=1e-3)
+    # 1024 gates of 3.4 fF and 1056 pitches of 112 um at 0.183 fF/um
+    assert design.CLOCK_WIRE == pytest.approx(21.64e-12, rel=1e-3, abs=0)
+    assert design.ARRAY_CLOCK_LOAD == pytest.approx(3.482e-12 + 21.64e-12, rel=1e-3, abs=0)
 
 
 def test_simulated_pixels_come_off_the_capacitor():
     assert design.clock_load_beside(0) == design.ARRAY_CLOCK_LOAD
-    assert design.clock_load_beside(13) == pytest.approx(design.ARRAY_CLOCK_LOAD - 13 * 8.5e-15)
+    assert design.clock_load_beside(13) == pytest.approx(design.ARRAY_CLOCK_LOAD - 13 * 3.4e-15,
+                                                         rel=1e-6, abs=0)
     assert design.clock_load_beside(3) > design.clock_load_beside(13)
 
 
@@ -87,4 +88,4 @@ def test_bench_capacitor_carries_the_design_value():
     line = wholechip._clock_load(13)
     name, plus, minus, value = line.split()
     assert (name, plus, minus) == ("CCLKW", "clkw", "0")
-    assert float(value) == pytest.approx(design.ARRAY_CLOCK_LOAD - 13 * design.PIXEL_CLOCK_LOAD, rel=1e-4)
+    assert float(value) == pytest.approx(design.ARRAY_CLOCK_LOAD - 13 * design.PIXEL_CLOCK_LOAD, rel=1e-4, abs=0)

@@ -97,7 +97,7 @@ def test_charge_of_a_known_pulse():
     time = np.linspace(0, 10e-9, 1001)
     current = np.where((time >= 2e-9) & (time < 4e-9), 1e-3, 1e-6)
     q = measure.charge(time, current, 0, 10e-9)
-    assert q == pytest.approx(1e-3 * 2e-9 + 1e-6 * 8e-9, rel=0.01)
+    assert q == pytest.approx(1e-3 * 2e-9 + 1e-6 * 8e-9, rel=0.01, abs=0)
     assert measure.mean_current(time, np.full_like(time, 3e-6), 1e-9, 9e-9) == pytest.approx(3e-6)
 
 
@@ -162,7 +162,7 @@ def test_a_repeated_breakpoint_keeps_its_later_sample():
     time = [0.0, 1e-9, 1e-9, 2e-9]
     values = [0.0, 0.2, 0.6, 1.0]
     assert measure.crossings(time, values, 0.8, "rise")[0] == pytest.approx(1.5e-9)
-    assert measure.charge(time, [1e-3, 1e-3, 1e-3, 1e-3], 0, 2e-9) == pytest.approx(2e-12)
+    assert measure.charge(time, [1e-3, 1e-3, 1e-3, 1e-3], 0, 2e-9) == pytest.approx(2e-12, rel=1e-6, abs=0)
 
 
 class _Done:

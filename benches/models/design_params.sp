@@ -13,8 +13,8 @@
 * windows/s of the power figures
 .param rate              = 1e+06
 * F, CLKW gate load of one pixel
-.param pixel_clock_load  = 5.6e-15
+.param pixel_clock_load  = 3.4e-15
 * F, the whole array on CLKW, row wires included
-.param array_clock_load  = 2.73782e-11
+.param array_clock_load  = 2.51254e-11
 * F, row wires of VBN and of VBP
 .param bias_wire         = 2.16438e-11
