@@ -98,9 +98,11 @@ zero now lies between -214 and -184 ps, and the gate's CLKW gate width fell from
 ---------------------------------------------------------------
 
 With b in the upper half of the LSB, a photon 10 ps ahead of the capture boundary meets the
-decision latch as it closes, and EN, and so STROBE, comes 53 ps (ff) to 312 ps (ss_cold) late.
+decision latch as it closes, and EN, and so STROBE, came 53 ps (ff) to 312 ps (ss_cold) late.
 The latches then read stage 1 as passed (m = 1 at tt and ff, up to 3 at ss_cold) for photons
-that close to the boundary, which no row judges yet. A faster path from the decision latch to
+that close to the boundary, which no row judges yet. With the narrower strobe gate of note 1.10
+the strobe comes 24 ps (ff_hot) to 262 ps (ss_cold) late, and stage 1 reads as passed at tt,
+ss_hot and ss_cold (single runs of boundary_offset at commit 70e2040). A faster path from the decision latch to
 EN would let wider arm starving devices bring b down to about 0.3 to 0.4 LSB. The case is
 listed (late_strobe).
 
@@ -110,29 +112,29 @@ listed (late_strobe).
 A photon that arms EN after the window's last CLKW edge meets no further CLKW edge, because
 window_ctrl drops CKEN on that edge, so it is never strobed, DONE stays low and its code is
 invalid. The window's last code (127 in the 8-count window, 1023 in the full one) therefore spans
-only 1 - b LSB, and its DNL is -b: -0.68 LSB at tt and -0.75 LSB at ss_hot with the b of
-boundary_offset (0.58 to 0.75 LSB over the corners), before mismatch or jitter moves a pixel past
-it. An Icarus run of the shipped RTL around a behavioural pixel, which is not a committed bench,
+only 1 - b LSB, and its DNL is -b: -0.63 LSB at tt and -0.86 LSB at ss_hot with the b of
+boundary_offset (0.46 to 0.86 LSB over the corners, single runs at commit 70e2040; 0.58 to 0.75
+LSB before the strobe gate of note 1.10), before mismatch or jitter moves a pixel past it. An Icarus run of the shipped RTL around a behavioural pixel, which is not a committed bench,
 gave the last code of each window about 0.3 LSB wide at tt, and the photons after it read
 invalid. No committed bench meets the case: the logic testbench drives each pixel by the edge
 that strobes it, and conversion and tdc_full place no photon in the last b of a window. Nothing
 is changed yet; the dnl row is listed with it.
 
-1.10 A pixel loads CLKW with more than 4 fF
--------------------------------------------
+1.10 A pixel loaded CLKW with more than 4 fF
+--------------------------------------------
 
-A pixel presents 4.90 (ss_cold) to 5.57 fF (ff_hot) to CLKW against the 4 fF row, from 3.5 um of
+A pixel presented 4.90 (ss_cold) to 5.57 fF (ff_hot) to CLKW against the 4 fF row, from 3.5 um of
 CLKW gate in the strobe gate: the local inverter (0.45 um), the decision latch's input gate
 (0.8 um) and hold loop (0.6 um), and the strobe NAND (0.5 and 1.15 um). Three attempts were run in
 scratch copies of the circuit of commit c7dd2a8, with clock_load at every corner and
-boundary_offset at the corners named; none is in the design yet.
+boundary_offset at the corners named.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
      - CLKW load
-     - line zero (t_lat is -197 ps)
+     - line zero (t_lat was -197 ps)
      - b
    * - 1: the latch's input gate and hold loop at half width (0.4 and 0.3 um)
      - 4.01 (ss_cold) to 4.61 fF (ff_hot), not met
@@ -147,11 +149,47 @@ boundary_offset at the corners named; none is in the design yet.
      - -185 (tt), -189 (ss_hot), -189 (ss_cold), -176 (ff_cold), -169 ps (ff_hot)
      - 0.47 to 0.86 LSB
 
-The third meets the row, with the line zeros 20 ps apart, so t_lat would move to about -179 ps and
-the latency spread would be about 0.08 LSB either side. A photon just ahead of the capture
-boundary is then strobed 23 ps (ff_hot) to 265 ps (ss_cold) late (note 1.8), and reads stage 1 as
-passed at tt, ss_hot and ss_cold only. It is not taken into the design in this change, because
-conversion, tdc_full and the whole sign-off have not been run on it, and the row stays listed.
+The third is in the design (commit 70e2040), with the pixel's clock load design value at 3.4 fF,
+which takes the array's CLKW load from 27.4 to 25.1 pF, and t_lat at -180 ps. Single runs of that
+commit (``signoff sim``, one corner each) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLKW load
+     - line zero
+     - b
+     - photon 10 ps ahead of the capture boundary
+   * - tt
+     - 3.17 fF
+     - -186.2 ps
+     - 0.63 LSB
+     - strobed 75 ps late, stage 1 read as passed
+   * - ss_hot
+     - 2.99 fF
+     - -190.9 ps
+     - 0.86 LSB
+     - 173 ps late, stage 1 read as passed
+   * - ss_cold
+     - 2.98 fF
+     - -191.0 ps
+     - 0.82 LSB
+     - 262 ps late, stage 1 read as passed
+   * - ff_cold
+     - 3.36 fF
+     - -176.6 ps
+     - 0.46 LSB
+     - 30 ps late, stage 1 not passed
+   * - ff_hot
+     - 3.36 fF
+     - -169.7 ps
+     - 0.48 LSB
+     - 24 ps late, stage 1 not passed
+
+The line zeros now lie within 0.09 LSB of t_lat, against 0.14 LSB before, and the late strobe of
+note 1.8 is shorter. The cost is a larger b at the ss corners (0.86 against 0.75 LSB at ss_hot),
+which narrows the window's last code there (note 1.9).
 
 2 Fine line
 ===========
@@ -546,6 +584,10 @@ were slow. Five inverters growing 3.2 to 3.7 times a stage, the last 5280 um / 2
 at ss_hot and 43 to 62 ps elsewhere, with 325 ps (tt) to 533 ps (ss_hot, falling) of insertion.
 The clock costs 4.22 uA a pixel at 1 M windows/s (tt), 2.3 uA of it for the array's load and
 1.8 uA for the driver's own charge.
+With the narrower strobe gate of note 1.10 the array presents 25.1 pF. The driver is kept, and
+single runs of clock_insertion at commit 70e2040 gave 55 (tt), 83 (ss_hot), 77 (ss_cold), 39
+(ff_cold) and 44 ps (ff_hot) CLKW edges, 228 (ff_cold) to 491 ps (ss_hot) of rising insertion,
+and 3.83 uA a pixel at 1 M windows/s at tt (3.37 to 4.40 uA over the corners).
 
 3.12 The count's hold at the pixels was not stated
 --------------------------------------------------

@@ -202,11 +202,11 @@ are listed in ``signoff/pending``.
    * - L6
      - The array clock load was half what the pixels present.
      - margin
-     - The array's CLKW load (30.3 pF) comes from the pixel's measured gate load and the row
+     - The array's CLKW load (25.1 pF) comes from the pixel's measured gate load and the row
        wires in ``cestdc/design.py``, every bench takes it from ``design_params.sp``, and the
-       driver was resized on it (design notes 3.10, 3.11). A pixel still presents 4.9 to 5.6 fF
-       against 4 fF, set by the strobe gate.
-     - clock_load (``pixel_clock_load``, listed; ``clock_load_design``) and clock_insertion
+       driver was resized on it (design notes 3.10, 3.11). The strobe gate's CLKW devices
+       were narrowed to 3.0 to 3.4 fF a pixel (design note 1.10).
+     - clock_load (``pixel_clock_load``, ``clock_load_design``) and clock_insertion
        (``clkw_edge``) at every corner
    * - L7
      - The DLL drew 244.8 uA against 250 uA.

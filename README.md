@@ -74,16 +74,16 @@ specification that are not met or not measured are listed, with their reasons, i
 | pixel line on the servoed array against the replica's first launch from idle (project row) | within 0.5% | 1.69% (tt), 0.54% (ss_hot), 0.51% (ss_cold), 3.18% (ff_cold), 3.21% (ff_hot), not met, listed: the replica's first launch carries a kick that the running replica never has | rail_sensitivity, design notes 4.16 and 6.13 |
 | array current while every pixel converts at once (project row) | at most 0.2% | 0.085% (tt), 0.053% (ss_hot), 0.050% (ss_cold), 0.160% (ff_cold), 0.164% (ff_hot) | burst_coupling |
 | stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.84 %/mV (tt), 0.64 (ss_hot), 0.74 (ss_cold), 1.00 (ff_cold), 0.84 (ff_hot) | rail_sensitivity |
-| CLKW gate load of a pixel (project row) | at most 4 fF | 5.23 (tt), 4.93 (ss_hot), 4.90 (ss_cold), 5.55 (ff_cold), 5.57 fF (ff_hot), not met (design note 1.10) | clock_load |
-| CLKW edges on 27.4 pF (project row) | at most 100 ps | 58 (tt), 87 (ss_hot), 81 (ss_cold), 41 (ff_cold), 46 ps (ff_hot) | clock_insertion |
-| clock insertion, CLK to CLKW rising (array offset) | | 323 (tt), 493 (ss_hot), 488 (ss_cold), 229 (ff_cold), 245 ps (ff_hot) | clock_insertion |
-| clock power a pixel at 1 M windows/s | | 4.00 uA at tt, 3.52 to 4.59 uA over the corners | clock_insertion |
-| coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.68 (tt), 0.75 (ss_hot), 0.73 (ss_cold), 0.58 (ff_cold), 0.59 LSB (ff_hot), 84 ps at tt | boundary_offset |
-| line zero against t_lat = -197 ps (project row) | within 0.15 LSB | -0.03 (tt), -0.14 (ss_hot), -0.13 (ss_cold), 0.09 (ff_cold), 0.14 LSB (ff_hot) | boundary_offset |
-| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB (tt, ss_hot, ss_cold, ff_cold), 0 LSB (ff_hot), every start valid; at ff_hot a photon just after the code zero still reads code -1 with VALID low and is lost, so the window's first code is narrower than one LSB there; one STROBE per window, stale start invalid | conversion (design notes 4.14, 4.16) |
-| code error, full window | at most 1 LSB | 0 LSB at three starts (codes 50, 504, 1021) | tdc_full, tt |
-| pixel analog current at 1 M conversions/s | at most 2 uA | 0.65 uA (650 fC a conversion up to LOAD, without the clearing by CLR that follows it, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt, design note 4.15 |
-| DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.58 to -0.75 LSB over the corners from boundary_offset's b | boundary_offset (b), design note 1.9 |
+| CLKW gate load of a pixel (project row) | at most 4 fF | 3.17 (tt), 2.99 (ss_hot), 2.98 (ss_cold), 3.36 (ff_cold), 3.36 fF (ff_hot) | clock_load, single runs at 70e2040 (design note 1.10) |
+| CLKW edges on 25.1 pF (project row) | at most 100 ps | 55 (tt), 83 (ss_hot), 77 (ss_cold), 39 (ff_cold), 44 ps (ff_hot) | clock_insertion, single runs at 70e2040 |
+| clock insertion, CLK to CLKW rising (array offset) | | 322 (tt), 491 (ss_hot), 486 (ss_cold), 228 (ff_cold), 244 ps (ff_hot) | clock_insertion, single runs at 70e2040 |
+| clock power a pixel at 1 M windows/s | | 3.83 uA at tt, 3.37 to 4.40 uA over the corners | clock_insertion, single runs at 70e2040 |
+| coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.63 (tt), 0.86 (ss_hot), 0.82 (ss_cold), 0.46 (ff_cold), 0.48 LSB (ff_hot), unlocked part 113 ps at tt | boundary_offset, single runs at 70e2040 |
+| line zero against t_lat = -180 ps (project row) | within 0.15 LSB | -0.05 (tt), -0.09 (ss_hot), -0.09 (ss_cold), 0.03 (ff_cold), 0.08 LSB (ff_hot) | boundary_offset, single runs at 70e2040 |
+| code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB (tt, ss_hot, ss_cold, ff_cold), 0 LSB (ff_hot), every start valid (single runs at 70e2040); at ff_hot a photon just after the code zero still reads code -1 with VALID low and is lost, so the window's first code is narrower than one LSB there; one STROBE per window, stale start invalid | conversion (design notes 4.14, 4.16) |
+| code error, full window | at most 1 LSB | 0 LSB at three starts (codes 50, 504, 1021) | tdc_full, tt, single run at 70e2040 |
+| pixel analog current at 1 M conversions/s | at most 2 uA | 0.58 uA (579 fC a conversion up to LOAD, without the clearing by CLR that follows it, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt, single run at 70e2040, design note 4.15 |
+| DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.46 to -0.86 LSB over the corners from boundary_offset's b | boundary_offset (b), design note 1.9 |
 | logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
 The array servos draw 28.3 uA at tt and need 285 us after power-up and 312 us after the reset's
@@ -130,9 +130,9 @@ The figures rest on the following assumptions.
 |---|---|
 | SPAD (bench model) | 30 fF cathode capacitance with routing, 10 V breakdown (anode at -10 V, excess bias equal to VDD), 1 kohm series resistance, 40 uA latching current |
 | quench gate bias VQ | 0.2 V |
-| array | 32 x 32 pixels at a 112 um pitch, no narrower than the drawn fine line; each row's CLKW, VBN and VBP wires and their spines, 118 mm on Metal3 at 0.183 fF/um (21.6 pF, the OpenROAD flow scripts' ihp-sg13g2 RC table); 5.6 fF of CLKW gate a pixel, so 27.4 pF on CLKW; 20,480 starving gates behind the pixels' feeds on each bias line, with 1 pF across the two bias lines in each pixel; 1 pF on WIN and CLR; wire resistance not modelled (`cestdc/design.py`) |
+| array | 32 x 32 pixels at a 112 um pitch, no narrower than the drawn fine line; each row's CLKW, VBN and VBP wires and their spines, 118 mm on Metal3 at 0.183 fF/um (21.6 pF, the OpenROAD flow scripts' ihp-sg13g2 RC table); 3.4 fF of CLKW gate a pixel, so 25.1 pF on CLKW; 20,480 starving gates behind the pixels' feeds on each bias line, with 1 pF across the two bias lines in each pixel; 1 pF on WIN and CLR; wire resistance not modelled (`cestdc/design.py`) |
 | reference plane of the code | edge 0 at the pixel's CLKW input; the clock insertion delay of the periphery is an array offset given per corner |
-| latency constant t_lat | -197 ps, one value at every corner, in the middle of the line zeros that boundary_offset finds (`cestdc/design.py`) |
+| latency constant t_lat | -180 ps, one value at every corner, in the middle of the line zeros that boundary_offset finds (`cestdc/design.py`) |
 | rail difference, pixels' starving sources against the legs' rails | at most 0.14 mV with both rails off together, 0.26 mV (ground alone), 0.28 mV (supply alone), from rail_sensitivity (design note 6.10); the whole-circuit benches run every pixel 1 mV off each rail |
 | reference current | 5 uA into IREF |
 | periphery timing | the count at the pixels, its preset when CKEN falls included, holds for at least 150 ps after each CLKW edge at the pixels, the window's last edge included; without that, the last codes of the 8-count window read as the full window's last codes, marked valid (design note 3.12) |
