@@ -1324,3 +1324,41 @@ running replica. Before the 1 pF of note 4.16 it read -1.35% (tt) and -2.92% (ff
 runs, close to the whole circuit's lines. pixel_replica keeps its two single launches (the
 replica's first launch of the same run against the pixel on the servoed array), so that a row
 once met is still judged.
+
+6.14 A capacitor on the replica legs slows the DLL's lock
+---------------------------------------------------------
+
+pixel_replica compares a pixel line launched once on the servoed array with the replica line
+launched once from its legs' DC bias. Since the pixel's 1 pF of note 4.16 it reads 0.51 to 3.21%
+(CI run at 165c3c7): the pixel's bias no longer moves as its line starts, while the replica's
+legs, a diode each, let its own kick build during the launch. Three attempts put a capacitor on
+the replica legs inside the bias mirror, so that the replica's single launch is held as the
+pixel's is. Each was run in a scratch copy of the circuit of commit 70e2040, with rail_sensitivity
+and dll_lock at the corners named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - pixel_replica
+     - dll_lock
+   * - 1: 1 pF of MIM across VBN_R and VBP_R, as in each pixel
+     - 0.026 (tt), 0.036 (ss_hot), 0.049 (ss_cold), 0.012 (ff_cold), 0.027% (ff_hot), met;
+       pixel_running_replica 0.05 to 0.42%
+     - ff_hot: not locked in 257 cycles, replica error 4.2% at the end of the run; ss_cold: the
+       operating point failed ("timestep too small")
+   * - 2: 250 fF across the legs
+     - 0.36 (tt), 0.71% (ff_hot), not met
+     - ff_hot: 125 cycles, 0.44%
+   * - 3: 500 fF across the legs
+     - 0.15 (tt), 0.07 (ss_hot), 0.09 (ss_cold), 0.30 (ff_cold), 0.30% (ff_hot), met
+     - ff_hot: 217 cycles, over the 200-cycle row; ss_cold: the operating point failed
+
+A fourth run, 1 pF from each leg to its own rail, also failed its operating point at ss_cold. The
+leg node's time constant, its capacitance over the diode's transconductance, has to be long
+against the sixteen stages of one launch to hold the kick, and then sits close to the DLL's own
+settling: lock at ff_hot goes from 97 cycles without a capacitor to 125 (250 fF), 217 (500 fF)
+and more than 257 (1 pF). No capacitor is kept, and pixel_replica stays listed with the figures
+of the CI run. The row that judges what the pixels see in use, the pixel on the running replica's
+mean (pixel_running_replica), is met at every corner. Why the operating point fails at ss_cold
+with a capacitor on the legs, when the circuit's DC network is unchanged, is not found.

@@ -71,7 +71,7 @@ specification that are not met or not measured are listed, with their reasons, i
 | array current against the replica's, sigma (project row) | at most 0.5% | 0.34% (30 fixed seeds) | array_bias_mismatch, tt |
 | array servo phase margin (project row) | at least 45 deg | 70.3 (tt), 68.1 (ss_hot), 88.5 (ss_cold), 72.5 (ff_cold), 51.3 deg (ff_hot) | array_bias_loop |
 | pixel line on the running replica's mean leg voltages against the replica running at half the clock rate (project row) | within 0.5% | 0.35% (tt), 0.34% (ss_hot), 0.44% (ss_cold), 0.33% (ff_cold), 0.22% (ff_hot), the pixel slower | rail_sensitivity, design note 4.16 |
-| pixel line on the servoed array against the replica's first launch from idle (project row) | within 0.5% | 1.69% (tt), 0.54% (ss_hot), 0.51% (ss_cold), 3.18% (ff_cold), 3.21% (ff_hot), not met, listed: the replica's first launch carries a kick that the running replica never has | rail_sensitivity, design notes 4.16 and 6.13 |
+| pixel line on the servoed array against the replica's first launch from idle (project row) | within 0.5% | 1.69% (tt), 0.54% (ss_hot), 0.51% (ss_cold), 3.18% (ff_cold), 3.21% (ff_hot), not met, listed: the replica's first launch carries a kick that the running replica never has | rail_sensitivity, design notes 4.16, 6.13 and 6.14 |
 | array current while every pixel converts at once (project row) | at most 0.2% | 0.085% (tt), 0.053% (ss_hot), 0.050% (ss_cold), 0.160% (ff_cold), 0.164% (ff_hot) | burst_coupling |
 | stage delay against the pixel's rail offset, both rails | for the rail assumption | 0.84 %/mV (tt), 0.64 (ss_hot), 0.74 (ss_cold), 1.00 (ff_cold), 0.84 (ff_hot) | rail_sensitivity |
 | CLKW gate load of a pixel (project row) | at most 4 fF | 3.17 (tt), 2.99 (ss_hot), 2.98 (ss_cold), 3.36 (ff_cold), 3.36 fF (ff_hot) | clock_load, single runs at 70e2040 (design note 1.10) |
