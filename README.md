@@ -182,10 +182,12 @@ and its DRC, LVS and layout fault.
 Each block's shortest bench was also run once at six crossed corners outside the locked set
 (`make crossed`, configuration `sweeps/crossed.toml`, every figure in `doc/crossed_corners.csv`):
 ss at -20 C with 1.32 V, ff at 85 C with 1.08 V, sf and fs at 25 C with 1.20 V, and ss at 85 C
-with best-case passives against ff at -20 C with worst-case passives. The runs were made at
-commits 821b22d to 2954261, before the servo clamps of design note 6.6, except those of
-array_bias_loop and rail_sensitivity, which were made on the circuit of commit a856cbb (each
-bench and corner in a run folder of its own). The table summarises them.
+with best-case passives against ff at -20 C with worst-case passives. The runs of line_range,
+line_delay, latch_decision and dll_lock were made at commits 821b22d to 2954261, before the servo
+clamps of design note 6.6; those of array_bias_loop and rail_sensitivity on the circuit of commit
+a856cbb; those of buffer_ac, front_end, clock_insertion, clock_load, boundary_offset,
+burst_coupling and array_bias_mismatch on the circuit of commit 70e2040 (each bench and corner in
+a run folder of its own). The table summarises them.
 
 | bench | crossed corners | result |
 |---|---|---|
@@ -196,7 +198,12 @@ bench and corner in a run folder of its own). The table summarises them.
 | dll_lock | all six | lock in 75 to 91 cycles, replica error 0.06 to 0.49%, met |
 | array_bias_loop | all six | servo margin 47.8 deg (ss, 85 C, best-case passives) to 98.6 deg, met; ready 274 to 508 us after power-up and 294 to 458 us after the reset's release |
 | rail_sensitivity | all six | pixel line against the running replica 0.32 to 0.49%, met; against the replica's first launch 0.52 to 3.37%, not met, as at the locked corners (listed as pixel_replica) |
-| front_end, clock_insertion | all six | no rows: HIT 53 to 77 ps after the avalanche, dead time 8.5 to 25.8 ns, insertion 184 to 395 ps (rising CLKW) |
+| front_end | all six | no rows: HIT 53 to 77 ps after the avalanche, dead time 8.5 to 25.8 ns |
+| clock_insertion | all six | CLKW edges 39 to 83 ps, met; insertion 228 to 491 ps (rising CLKW), clock 3.37 to 4.32 uA a pixel |
+| clock_load | all six | 2.99 to 3.36 fF a pixel, met; design value above it by 0.04 fF or more |
+| boundary_offset | all six | b 0.45 to 0.86 LSB, met; line zero -193 to -176 ps, within 0.11 LSB of t_lat, met |
+| burst_coupling | all six | 0.061 to 0.123%, met |
+| array_bias_mismatch | all six | array current against the replica's -0.07 to 0.08%, sigma 0.29 to 0.38% over 30 seeds, met |
 | conversion, tdc_full | none | not run, 20 CPU minutes or more each |
 
 Both misses come from the skew between NMOS and PMOS, which moves the switching thresholds of
