@@ -29,8 +29,13 @@ def expand(text):
     return text.replace("$ROOT", str(ROOT))
 
 
-def run(deck_path, workdir, timeout_s=3600, tolerated=None):
+def run(deck_path, workdir, tolerated=None):
     """Run ngspice in batch mode and return its log; raise on any failure.
+
+    No wall-clock limit is set here: a run's length follows the machine's
+    load, so such a limit decides by load and not by the circuit (design note
+    4.17). Every transient ends at its own stop time, and the sign-off
+    bench's own time-out still bounds a run that would hang.
 
     A failure line that matches the regular expression `tolerated` is left to
     the caller, which must then check that every figure it needs is present.
@@ -49,11 +54,8 @@ def run(deck_path, workdir, timeout_s=3600, tolerated=None):
             if attempt:
                 log.write(f"note: run {attempt + 1}, the previous run died on signal {-done.returncode}\n")
                 log.flush()
-            try:
-                done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir, env=env,
-                                      stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s)
-            except subprocess.TimeoutExpired as error:
-                raise SimulationError(f"{deck_path.name}: no result after {timeout_s} s") from error
+            done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir, env=env,
+                                  stdout=log, stderr=subprocess.STDOUT)
         if done.returncode >= 0:
             break
     text = log_path.read_text(errors="replace")

@@ -914,6 +914,20 @@ um2 of MIM in each pixel, over its other circuits, and the two Miller capacitors
 periphery. The same capacitor holds a burst of conversions off the array, so burst_coupling, listed
 after note 6.11, is met at every corner.
 
+4.17 tdc_full stopped on a wall-clock limit of the runner
+---------------------------------------------------------
+
+In the clean-clone run at commit 1aa037e (eight cores, empty HOME), tdc_full at tt ended with
+"conversion.sp: no result after 3600 s", so code_error_full and pixel_analog_current had no value.
+The project's ngspice runner (``cestdc/spice.py``) stopped every run after 3600 s of wall-clock
+time. The 148 ns transient had started 50 minutes into the run, while the five conversion runs and
+other benches shared the cores; its log, written in blocks, last reached 85 ns after 33 minutes,
+so where it stood at the hour is not known. The same deck's transient took 52.5 minutes in the
+single run at 70e2040 on a machine shared with other runs. A limit in seconds decides by the
+machine's load, not by the circuit, so the runner now sets none: each transient ends at its own
+stop time, and the bench's ``minutes = 90`` in ``signoff/cestdc.toml``, which the sign-off
+applies, still bounds a run that would hang.
+
 5 Delay-locked loop
 ===================
 

@@ -173,7 +173,7 @@ class _Done:
 def _fake_ngspice(monkeypatch, codes):
     calls = []
 
-    def fake(command, cwd, env, stdout, stderr, timeout):
+    def fake(command, cwd, env, stdout, stderr):
         calls.append(command)
         stdout.write("Circuit: test\n")
         return _Done(codes[len(calls) - 1])
