@@ -35,6 +35,10 @@ CBP   vbp        vdd 50p
 * at the default tolerance ngspice stopped on a timestep too small (ss_hot
 * at 165 ns, ff_cold at 204 ns).
 .option reltol=1e-4
+* At that tolerance the operating point at ss, -20 C, 1.32 V ran out of its
+* default 100 iterations in every stepping method; 1000 let gmin stepping
+* converge there (design note 5.11).
+.option itl1=1000 itl2=1000
 
 .control
 set num_threads=1

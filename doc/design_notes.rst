@@ -1101,6 +1101,20 @@ loop locked in 64 to 95 cycles. These runs from a supply ramp are not committed 
 starts every run from an operating point with RST high, which already puts VCTRL on VDD, so it
 does not meet the case. The port table now asks that RST be held until VCTRL has reached VDD.
 
+5.11 dll_lock's operating point failed at ss, -20 C, 1.32 V
+------------------------------------------------------------
+
+The crossed run of dll_lock at ss, -20 C and 1.32 V with worst-case passives (``make crossed``,
+commit 2f2b061) stopped before its transient: dynamic gmin, true gmin and source stepping all
+failed, then "Transient op failed, timestep too small". The same crossing had locked in 91 cycles
+at commits 821b22d to 2954261, before the bench took ``reltol=1e-4``. An operating point alone
+of the same deck reproduced the failure in about a
+minute; with the DC iteration limits ``itl1`` and ``itl2`` raised from 100 and 50 to 1000,
+dynamic gmin stepping converged. The bench now sets them. Single runs at tt and ss_cold with
+the new limits locked in 87 and 71 cycles with 0.215% and 0.120% replica error, as in the
+clean-clone run at 1aa037e, and drew 241.49 uA at tt, as there (218.18 uA at ss_cold).
+At the crossing itself the loop then locked in 91 cycles with 0.30% replica error and 244.1 uA.
+
 6 Array bias
 ============
 

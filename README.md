@@ -182,20 +182,20 @@ and its DRC, LVS and layout fault.
 Each block's shortest bench was also run once at six crossed corners outside the locked set
 (`make crossed`, configuration `sweeps/crossed.toml`, every figure in `doc/crossed_corners.csv`):
 ss at -20 C with 1.32 V, ff at 85 C with 1.08 V, sf and fs at 25 C with 1.20 V, and ss at 85 C
-with best-case passives against ff at -20 C with worst-case passives. The runs of line_range,
-line_delay, latch_decision and dll_lock were made at commits 821b22d to 2954261, before the servo
-clamps of design note 6.6; those of array_bias_loop and rail_sensitivity on the circuit of commit
-a856cbb; those of buffer_ac, front_end, clock_insertion, clock_load, boundary_offset,
-burst_coupling and array_bias_mismatch on the circuit of commit 70e2040 (each bench and corner in
-a run folder of its own). The table summarises them.
+with best-case passives against ff at -20 C with worst-case passives. line_range, line_delay,
+latch_decision, dll_lock, array_bias_loop and rail_sensitivity ran on the circuit of commit
+2f2b061 (dll_lock at ss, -20 C, 1.32 V again with the iteration limits of design note 5.11);
+buffer_ac, front_end, clock_insertion, clock_load, boundary_offset, burst_coupling and
+array_bias_mismatch on the circuit of commit 70e2040, which the later commits leave unchanged;
+each bench and corner in a run folder of its own. The table summarises them.
 
 | bench | crossed corners | result |
 |---|---|---|
-| line_range | all six | met: minimum delay 0.28 to 0.66 periods, maximum 2.5 to 3.4, control margin 0.45 V or more, loop gain 0.13 to 0.26 |
-| line_delay | all six | rise against fall -14.6% (sf), 12.4% (fs) and -5.5% (ff, 85 C, 1.08 V) against 5%, not met; the other three within 3.3% |
-| latch_decision | sf, fs, ss at 1.32 V, ff at 1.08 V | 39.0 ps (sf), -41.2 ps (fs) and 22.2 ps (ss, 1.32 V) against 12 ps, not met; -7.8 ps at ff, 1.08 V |
+| line_range | all six | met: minimum delay 0.28 to 0.66 periods, maximum 2.6 to 3.5, control margin 0.45 V or more, loop gain 0.13 to 0.26 |
+| line_delay | all six | rise against fall -15.2% (sf), 11.9% (fs) and -5.8% (ff, 85 C, 1.08 V) against 5%, not met; the other three within 3.6% |
+| latch_decision | all six | 39.0 ps (sf), -41.2 ps (fs) and 22.2 ps (ss, 1.32 V) against 12 ps, not met; -7.8 ps at ff, 1.08 V, -10.5 ps at ff with worst-case passives, 6.5 ps at ss with best-case passives |
 | buffer_ac | all six | 75.8 to 80.7 deg, met |
-| dll_lock | all six | lock in 75 to 91 cycles, replica error 0.06 to 0.49%, met |
+| dll_lock | all six | lock in 75 to 91 cycles, replica error 0.02 to 0.59%, met; current 224 to 244 uA, met, but 278.9 uA at ff, -20 C, 1.32 V against 250 uA, not met (listed as crossed_dll_current) |
 | array_bias_loop | all six | servo margin 47.8 deg (ss, 85 C, best-case passives) to 98.6 deg, met; ready 274 to 508 us after power-up and 294 to 458 us after the reset's release |
 | rail_sensitivity | all six | pixel line against the running replica 0.32 to 0.49%, met; against the replica's first launch 0.52 to 3.37%, not met, as at the locked corners (listed as pixel_replica) |
 | front_end | all six | no rows: HIT 53 to 77 ps after the avalanche, dead time 8.5 to 25.8 ns |
@@ -206,7 +206,7 @@ a run folder of its own). The table summarises them.
 | array_bias_mismatch | all six | array current against the replica's -0.07 to 0.08%, sigma 0.29 to 0.38% over 30 seeds, met |
 | conversion, tdc_full | none | not run, 20 CPU minutes or more each |
 
-Both misses come from the skew between NMOS and PMOS, which moves the switching thresholds of
+The misses of line_delay and latch_decision come from the skew between NMOS and PMOS, which moves the switching thresholds of
 the stage and of the latch's input inverter while the mirror keeps the two starving currents in
 their fixed ratio. They are listed in `signoff/pending` (crossed_skew).
 
