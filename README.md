@@ -206,9 +206,10 @@ each bench and corner in a run folder of its own. The table summarises them.
 | array_bias_mismatch | all six | array current against the replica's -0.07 to 0.08%, sigma 0.29 to 0.38% over 30 seeds, met |
 | conversion, tdc_full | none | not run, 20 CPU minutes or more each |
 
-The misses of line_delay and latch_decision come from the skew between NMOS and PMOS, which moves the switching thresholds of
-the stage and of the latch's input inverter while the mirror keeps the two starving currents in
-their fixed ratio. They are listed in `signoff/pending` (crossed_skew).
+The misses of line_delay and latch_decision come from the skew between NMOS and PMOS, which
+moves the switching thresholds of the stage and of the latch's input inverter while the mirror
+keeps the two starving currents in their fixed ratio. They are listed in `signoff/pending`
+(crossed_skew).
 
 `make rst_release` runs dll_lock with the reset released at 10.5, 11, 11.5 and 12 ns, four
 phases of one clock period, at ff_cold and ss_hot. On the DLL of commit 24be070, which later
