@@ -59,12 +59,13 @@ logic: $(BUILD)/logic/logic_tb.vvp
 unit: logic
 	$(PYTHON) -m pytest -q tests
 
-# The drawn line is judged even when the first configuration fails, and the
-# target then fails on either verdict.
+# Both configurations are judged even when the first fails, and the target
+# then fails on either verdict. The whole circuit's verdict comes last, so
+# that the tail of a CI log holds its failed items.
 signoff: all
 	status=0; \
-	signoff run signoff/cestdc.toml || status=1; \
 	signoff run signoff/fine_line.toml || status=1; \
+	signoff run signoff/cestdc.toml || status=1; \
 	exit $$status
 
 test: all unit signoff
