@@ -16,7 +16,7 @@ CONFIG  = "sweeps/crossed.toml"
 CORNERS = ["ss_cold_hv", "ff_hot_lv", "sf", "fs", "ss_hot_fast_rc", "ff_cold_slow_rc"]
 BENCHES = ["line_range", "line_delay", "latch_decision", "buffer_ac", "front_end",
            "clock_insertion", "clock_load", "boundary_offset", "dll_lock", "array_bias_loop",
-           "array_bias_mismatch", "rail_sensitivity", "burst_coupling"]
+           "array_bias_mismatch", "rail_sensitivity", "burst_coupling", "conversion"]
 RESULT  = ROOT / "doc" / "crossed_corners.csv"
 
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")

@@ -187,6 +187,7 @@ latch_decision, dll_lock, array_bias_loop and rail_sensitivity ran on the circui
 2f2b061 (dll_lock at ss, -20 C, 1.32 V again with the iteration limits of design note 5.11);
 buffer_ac, front_end, clock_insertion, clock_load, boundary_offset, burst_coupling and
 array_bias_mismatch on the circuit of commit 70e2040, which the later commits leave unchanged;
+conversion on the circuit of commit 7d90716;
 each bench and corner in a run folder of its own. The table summarises them.
 
 | bench | crossed corners | result |
@@ -204,7 +205,8 @@ each bench and corner in a run folder of its own. The table summarises them.
 | boundary_offset | all six | b 0.45 to 0.86 LSB, met; line zero -193 to -176 ps, within 0.11 LSB of t_lat, met |
 | burst_coupling | all six | 0.061 to 0.123%, met |
 | array_bias_mismatch | all six | array current against the replica's -0.07 to 0.08%, sigma 0.29 to 0.38% over 30 seeds, met |
-| conversion, tdc_full | none | not run, 20 CPU minutes or more each |
+| conversion | all six | code error 1 LSB at each, met; no invalid code, one STROBE a window, the stale start invalid; VCTRL drift 0.85 to 2.50 mV |
+| tdc_full | none | not run: the same circuit as conversion, the whole circuit's shortest bench, over the full window |
 
 The misses of line_delay and latch_decision come from the skew between NMOS and PMOS, which
 moves the switching thresholds of the stage and of the latch's input inverter while the mirror
