@@ -21,8 +21,6 @@ FAILED = re.compile(r"(measure\s+'?\w+'?\s+failed|failed\s+.*measure|Error:|ERRO
                     r"Timestep too small|simulation\(s\) aborted|doAnalyses)", re.IGNORECASE)
 
 
-CRASH_RUNS = 2   # runs of one deck while ngspice dies on a signal
-
 
 def expand(text):
     """Replace the $ROOT token that decks use for project files."""
@@ -45,20 +43,16 @@ def run(deck_path, workdir, tolerated=None):
     env = dict(os.environ)
     env.setdefault("PDK", "ihp-sg13g2")
 
-    # ngspice with d_cosim has died on a signal seconds into a whole-circuit
-    # run whose deck then ran through on its own, so a run killed by a signal
-    # is started once more and the log says so. A second kill fails, as it
-    # did twice at ff_hot in a clean-clone run.
-    for attempt in range(CRASH_RUNS):
-        with open(log_path, "w") as log:
-            if attempt:
-                log.write(f"note: run {attempt + 1}, the previous run died on signal {-done.returncode}\n")
-                log.flush()
-            done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir, env=env,
-                                  stdout=log, stderr=subprocess.STDOUT)
-        if done.returncode >= 0:
-            break
+    # A run killed by a signal fails at once. The kills seen in whole-circuit
+    # runs came from a deterministic overflow in ngspice's parser that the
+    # benches now stay clear of (design note 4.18), so running again only
+    # repeats them.
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir, env=env,
+                              stdout=log, stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace")
+    if done.returncode < 0:
+        raise SimulationError(f"{deck_path.name}: ngspice killed by signal {-done.returncode}, see {log_path}")
     if done.returncode != 0:
         raise SimulationError(f"{deck_path.name}: ngspice exit {done.returncode}, see {log_path}")
     bad = [line for line in text.splitlines()

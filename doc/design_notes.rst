@@ -745,7 +745,8 @@ its clone with the CI's environment, with environment strings of 16 different le
 stdin closed and with a busy loop on the same core, ran past the point of the fault every time,
 and its resident size stays near 0.5 GB. The fault lies in a list search of ngspice (a string
 compare that walks a linked list), which suggests memory that ngspice overwrote or freed
-earlier. The cause is not found, and the row stays listed.
+earlier. The cause was found later: an overflow in ngspice's parser on the thirteen-pixel
+co-simulation line (note 4.18).
 
 4.14 The first bin at ff_cold and ff_hot
 ----------------------------------------
@@ -927,6 +928,46 @@ single run at 70e2040 on a machine shared with other runs. A limit in seconds de
 machine's load, not by the circuit, so the runner now sets none: each transient ends at its own
 stop time, and the bench's ``minutes = 90`` in ``signoff/cestdc.toml``, which the sign-off
 applies, still bounds a run that would hang.
+
+4.18 The conversion deck overflowed a table of ngspice's parser
+----------------------------------------------------------------
+
+The clean-clone CI run at 8259c32 on another machine ended in SIGNOFF FAIL on the spec check
+after 5220 s; the part of its log on record does not name the failed item. Scratch runs found a
+cause that fits it and note 4.13. The start of conversion's whole-circuit deck at ff_hot (13
+pixels) was copied under project roots whose names were 1 to 120 characters long, each run
+stopped 25 to 60 s in. The roots of 38, 85, 112 and 116 characters died on signal 11 (the root of
+38 characters in six tries of six), and the other 116 ran past the co-simulator's start.
+Twenty-six starts of the sf deck and twenty of the ff_hot deck under fixed roots, on a loaded
+machine, never died. So the kill follows the lengths of the paths in the deck, not the load, and
+running a killed deck again repeats it.
+
+The core dump of the 38-character root died in the keyword tree of ngspice's command completion
+(``clookup``, called by ``cp_addkword`` when the transient's plot is made), on a tree root that
+pointed at the string "d_code11_0", the name of a co-simulated node. A hardware watchpoint
+on the keyword table's first entry showed it written by XSPICE's code-model parser, which keeps every token
+that it reads from one A-device line in a static table of 512 entries, ``alltokens`` in
+``src/xspice/mif/mif_inp2.c``, with no bound on its index. The parser reads the line twice, so a
+line of n connections fills 2 n + 17 entries; the count read from ngspice after the thirteen-pixel
+line was 801 for its 392 nodes. Entries past 512 land on the variables after the table: entry 772
+is the flag ``cp_nocc`` that keeps the completion tree from being built, and entries 776 on are
+the roots of that tree, which then point at token strings. Where the token pointer written over
+the flag ends in a zero byte, the flag stays clear, and the next keyword, the transient's plot
+name, walks a token string as a tree node. In a debugger the flag read 0 at the root of 38
+characters and 16 in the fixed-root sf run. The pointer's last byte follows the sizes of earlier
+allocations, the include paths among them, which is why one clone path died where another ran
+through, about one root in thirty. A valgrind run at the dying root reported no invalid access up
+to the transient's operating point, because the overflow writes static memory that memcheck does
+not guard.
+
+Fix: the co-simulation line of one whole-circuit run stays within the table. It holds 15 + 29 p
+nodes for p pixels, so at most eight pixels fit. conversion now runs its thirteen pixels in two
+whole-circuit runs of six and seven from the same lock point, with each period's burst of starts
+in one run; each code is judged against edge 0 of its own run, and the VCTRL drift and bias
+excursions are the larger of the two. The whole-circuit code refuses a run whose line would pass
+512 entries. tdc_full (three pixels, 221 entries) is unchanged. The runner no longer starts a
+killed run again (note 4.13), since a kill of this kind repeats. The cost is a second DLL and
+clock gate in conversion's transient, about a tenth more CPU time.
 
 5 Delay-locked loop
 ===================

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from cestdc import design, spice
-from cestdc.benches import tdc_full, wholechip
+from cestdc.benches import conversion, tdc_full, wholechip
 from cestdc.measure import MeasureError
 from cestdc.spice import SimulationError
 
@@ -43,6 +43,64 @@ def test_an_invalid_code_is_a_full_scale_error():
     figures = wholechip.code_figures([result("a", 5.5, 5, valid=False)], EDGE0)
     assert figures["code_error_lsb"] == design.FULL * design.STAGES
     assert figures["invalid_codes"] == 1
+
+
+def test_each_code_is_judged_against_its_own_runs_edge():
+    own = dict(result("a", 5.5, 5), t_edge0=EDGE0 + 2 * design.LSB)
+    figures = wholechip.code_figures([own, result("b", 9.5, 9)], EDGE0)
+    assert figures["error_a"] == 2 and figures["error_b"] == 0
+    assert figures["code_error_lsb"] == 2
+
+
+# ------------------------------------------------------------------
+# Whole-circuit runs of one bench and ngspice's token table
+# ------------------------------------------------------------------
+
+def test_token_count_of_a_code_model_line():
+    # 801 entries were read from ngspice 45 after it parsed the 392-node
+    # co-simulation line of thirteen pixels
+    assert wholechip.a_line_tokens(392) == 801
+    assert wholechip.a_line_tokens(15 + 29 * 8) <= wholechip.A_LINE_TOKENS
+    assert wholechip.a_line_tokens(15 + 29 * 9) > wholechip.A_LINE_TOKENS
+
+
+def test_runs_are_merged_in_photon_order(monkeypatch):
+    photons = [wholechip.Photon("p0", 1e-9, run=1), wholechip.Photon("p1", 2e-9, run=0),
+               wholechip.Photon("p2", 3e-9, run=1)]
+    calls = []
+
+    def fake(corner, window, biases, insertion, label):
+        calls.append((label, [p.label for p in window.photons]))
+        run = window.photons[0].run
+        moves = {"vbn": (-3e-3, 1e-3)[run], "vbp": (1e-3, 2e-3)[run]}
+        return 10e-9 + run, [{"label": p.label} for p in window.photons], (4e-3, 1e-3)[run], moves
+
+    monkeypatch.setattr(wholechip, "whole_circuit", fake)
+    edge, results, drift, moves = wholechip.whole_circuits(None, wholechip.Window(8, photons), {}, 0)
+    assert calls == [("conversion_0", ["p1"]), ("conversion_1", ["p0", "p2"])]
+    assert [r["label"] for r in results] == ["p0", "p1", "p2"]
+    assert edge == 10e-9 and drift == 4e-3
+    assert moves == {"vbn": -3e-3, "vbp": 2e-3}
+
+
+def test_a_single_run_keeps_the_plain_deck_name(monkeypatch):
+    calls = []
+    monkeypatch.setattr(wholechip, "whole_circuit",
+                        lambda c, w, b, i, label: calls.append(label) or (0.0, [{}], 0.0, {"vbn": 0, "vbp": 0}))
+    wholechip.whole_circuits(None, wholechip.Window(8, [wholechip.Photon("p", 1e-9)]), {}, 0)
+    assert calls == ["conversion"]
+
+
+def test_conversion_runs_stay_within_the_token_table():
+    window = conversion.starts()
+    for run in {p.run for p in window.photons}:
+        pixels = sum(1 for p in window.photons if p.run == run)
+        assert wholechip.a_line_tokens(15 + 29 * pixels) <= wholechip.A_LINE_TOKENS
+    periods = {}
+    for p in window.photons:
+        if p.label.startswith("start"):
+            periods.setdefault(round((p.offset - design.T_LAT) // design.PERIOD), set()).add(p.run)
+    assert all(len(runs) == 1 for runs in periods.values())
 
 
 def test_pixel_current_from_recharged_pixels_only():

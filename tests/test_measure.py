@@ -181,18 +181,11 @@ def _fake_ngspice(monkeypatch, codes):
     return calls
 
 
-def test_a_run_killed_once_is_run_again(tmp_path, monkeypatch):
+def test_a_run_killed_by_a_signal_fails_at_once(tmp_path, monkeypatch):
     calls = _fake_ngspice(monkeypatch, [-11, 0])
-    text = spice.run(tmp_path / "deck.sp", tmp_path)
-    assert len(calls) == 2
-    assert "previous run died on signal 11" in text
-
-
-def test_a_run_killed_twice_fails(tmp_path, monkeypatch):
-    calls = _fake_ngspice(monkeypatch, [-11, -11])
-    with pytest.raises(spice.SimulationError, match="exit -11"):
+    with pytest.raises(spice.SimulationError, match="killed by signal 11"):
         spice.run(tmp_path / "deck.sp", tmp_path)
-    assert len(calls) == 2
+    assert len(calls) == 1
 
 
 def test_an_error_exit_is_not_run_again(tmp_path, monkeypatch):

@@ -26,6 +26,18 @@ RECOVERY = 30e-9            # s, SPAD recharge and line return after a photon
 GRID_DROP = 1e-3            # V, on each rail from the replica to the farthest pixel
 BREAKDOWN = 10              # V, SPAD model; the anode sits this far below ground
 
+# ngspice 45 keeps every token that it reads from one code-model (A) line in a
+# table of 512 entries with no bound (alltokens in src/xspice/mif/mif_inp2.c),
+# and reads the line twice. A line of n connections fills 2 n + 17 entries;
+# beyond 512 the parser writes over the variables after the table, which
+# killed whole-circuit runs on a signal (design note 4.18).
+A_LINE_TOKENS = 512
+
+
+def a_line_tokens(connections):
+    """Entries of ngspice's token table that a code-model line of `connections` nodes fills."""
+    return 2 * connections + 17
+
 
 # starving gates of one pixel on each bias (sixteen stages, lead-in, two
 # dummies and the strobe gate's arm), each drawn as two fingers
@@ -57,6 +69,7 @@ class Photon:
     label: str
     offset: float            # s, trigger time after edge 0 at the pixel, before the latency
     expect_valid: bool = True
+    run: int = 0             # whole-circuit run of the bench that holds this pixel
 
 
 @dataclass
@@ -340,7 +353,7 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     for j in range(count):
         vectors += [f"v(done{j})", f"i(vdda{j})", f"v(valid{j})"]
         vectors += [f"v(code{j}_{k})" for k in range(9, -1, -1)]
-    control, where = _wrdata(vectors, "wave")
+    control, where = _wrdata(vectors, f"{pixels_label}_wave")
 
     lines = _head(corner, f"cestdc whole circuit, {pixels_label}", ["run", *control])
     lines += _supplies(corner)
@@ -377,6 +390,10 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
         digital_in += [f"en{j}", f"done{j}"] + [f"q{j}_{k}" for k in range(16, 0, -1)]
         digital_out += [f"code{j}_{k}" for k in range(9, -1, -1)] + [f"valid{j}"]
 
+    tokens = a_line_tokens(len(digital_in) + len(digital_out))
+    if tokens > A_LINE_TOKENS:
+        raise SimulationError(f"the co-simulated logic of {count} pixels needs {tokens} entries of "
+                              f"ngspice's {A_LINE_TOKENS}-entry token table: split the pixels over more runs")
     lines += [f"ABRIDGE{k} [{name}] [d_{name}] to_logic" for k, name in enumerate(digital_in)]
     lines += [f"ACORE [{' '.join('d_' + n for n in digital_in)}] [{' '.join('d_' + n for n in digital_out)}] null core",
               f'.model core d_cosim simulation="ivlng" sim_args=["{harness_vvp(count)}"] delay=1p']
@@ -416,6 +433,7 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
             "i_idle": i_idle,
             "q_conversion": q_window - i_idle * span,
             "recovered": t_edge0_pixel + photon.offset + RECOVERY <= t_stop,
+            "t_edge0": t_edge0,
         })
     vctrl = waves["v(vctrl)"]
     drift = float(max(abs(vctrl.max() - biases["vctrl"]), abs(vctrl.min() - biases["vctrl"])))
@@ -426,10 +444,39 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     return t_edge0, results, drift, bias_moves
 
 
+def whole_circuits(corner, window, biases, insertion):
+    """One whole-circuit run for each run number of the window's photons, in turn.
+
+    Every run holds the same DLL, clock gate and array load from the same
+    lock point. Results come back in the window's photon order; edge 0 is the
+    first run's, the VCTRL drift and each bias excursion the largest of all runs.
+    """
+    runs = sorted({photon.run for photon in window.photons})
+    results = [None] * len(window.photons)
+    edges, drifts, moves = [], [], {"vbn": 0.0, "vbp": 0.0}
+    for run in runs:
+        members = [k for k, photon in enumerate(window.photons) if photon.run == run]
+        part = Window(window.last_edge, [window.photons[k] for k in members])
+        label = "conversion" if len(runs) == 1 else f"conversion_{run}"
+        t_edge0, part_results, drift, bias_moves = whole_circuit(corner, part, biases, insertion, label)
+        for k, result in zip(members, part_results):
+            results[k] = result
+        edges.append(t_edge0)
+        drifts.append(drift)
+        for name, move in bias_moves.items():
+            if abs(move) > abs(moves[name]):
+                moves[name] = move
+    return edges[0], results, max(drifts), moves
+
+
 def code_figures(results, t_edge0):
-    """Worst code error, invalid codes, strobe counts and every code with its error."""
-    errors = measure.code_errors([r["code"] for r in results], [r["t_photon"] for r in results],
-                                 t_edge0, design.T_LAT, valid=[r["valid"] for r in results])
+    """Worst code error, invalid codes, strobe counts and every code with its error.
+
+    Each code is judged against edge 0 of its own run where the result holds
+    one, and against `t_edge0` otherwise.
+    """
+    errors = [measure.code_errors([r["code"]], [r["t_photon"]], r.get("t_edge0", t_edge0), design.T_LAT,
+                                  valid=[r["valid"]])[0] for r in results]
     out = {"code_error_lsb": measure.worst(errors),
            "invalid_codes": sum(1 for r in results if not r["valid"]),
            "strobes_min": min(r["strobes"] for r in results),
@@ -451,7 +498,7 @@ def main(window_factory, figures_from):
         insertion = clock_insertion(corner)
         biases = find_lock(corner)
         window = window_factory()
-        t_edge0, results, drift, bias_moves = whole_circuit(corner, window, biases, insertion)
+        t_edge0, results, drift, bias_moves = whole_circuits(corner, window, biases, insertion)
         figures = figures_from(window, t_edge0, results, biases, insertion)
         figures["vctrl_drift_mv"] = 1e3 * drift
         figures["vbn_excursion_mv"] = 1e3 * bias_moves["vbn"]
