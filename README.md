@@ -145,7 +145,9 @@ The whole-circuit benches find the DLL's lock point by two VCTRL sweeps on the r
 (dll_lock judges the lock from reset), take a snapshot of every DLL node at that point, and start
 the whole circuit from it with `.ic`. Every block then runs as transistors, closed-loop, with the
 logic co-simulated in Icarus and one pixel per photon side by side, and the bench prints how far
-VCTRL moves from the lock point. The table lists the benches and the wall time of each run at
+VCTRL moves from the lock point. One whole-circuit run holds at most eight pixels, because ngspice
+45's parser overflows a table on a longer co-simulation line (design note 4.18), so conversion
+runs its thirteen pixels in two runs of six and seven from the same lock point. The table lists the benches and the wall time of each run at
 tt and at ss_cold in the clean-clone run at commit 165c3c7 (`python3 -m cestdc.runtimes`). Every
 run is a single ngspice thread. For about its first 25 minutes a crossed-corner sweep of three more
 runs shared the eight cores with it, so the wall times of that part (dll_lock, conversion,
