@@ -967,7 +967,12 @@ in one run; each code is judged against edge 0 of its own run, and the VCTRL dri
 excursions are the larger of the two. The whole-circuit code refuses a run whose line would pass
 512 entries. tdc_full (three pixels, 221 entries) is unchanged. The runner no longer starts a
 killed run again (note 4.13), since a kill of this kind repeats. The cost is a second DLL and
-clock gate in conversion's transient, about a tenth more CPU time.
+clock gate in conversion's transient. It was expected to cost about a tenth more CPU time, but
+two smaller runs proved quicker than one large one: in the clean-clone run at afddd58 conversion
+took 20.1 min at tt, against 40.2 min for the single run in the clean-clone run at 165c3c7, and
+read 1 LSB at tt, ss_hot, ss_cold and ff_cold and 0 LSB at ff_hot, with no invalid code, as the
+single runs had. The same deck split in two ran past the start under all 120 root lengths of the
+sweep above (six-pixel run at ff_hot).
 
 5 Delay-locked loop
 ===================

@@ -147,39 +147,36 @@ the whole circuit from it with `.ic`. Every block then runs as transistors, clos
 logic co-simulated in Icarus and one pixel per photon side by side, and the bench prints how far
 VCTRL moves from the lock point. One whole-circuit run holds at most eight pixels, because ngspice
 45's parser overflows a table on a longer co-simulation line (design note 4.18), so conversion
-runs its thirteen pixels in two runs of six and seven from the same lock point. The table lists the benches and the wall time of each run at
-tt and at ss_cold in the clean-clone run at commit 165c3c7 (`python3 -m cestdc.runtimes`). Every
-run is a single ngspice thread. For about its first 25 minutes a crossed-corner sweep of three more
-runs shared the eight cores with it, so the wall times of that part (dll_lock, conversion,
-tdc_full and line_mismatch among them) stand above their CPU times.
+runs its thirteen pixels in two runs of six and seven from the same lock point. The table lists
+the benches and the wall time of each run at tt and at ss_cold in the clean-clone run at commit
+afddd58 (`python3 -m cestdc.runtimes`), in which every run was a single ngspice thread and eight
+runs shared eight cores, so the wall times stand somewhat above the CPU times.
 
 | bench | what runs | tt | ss_cold |
 |---|---|---|---|
-| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 21.7 min | 21.4 min |
+| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 10.1 min | 9.9 min |
 | buffer_ac | replica buffer, loop broken at its output, four control voltages | under 0.1 min | under 0.1 min |
 | clock_insertion | clock gate on the array's CLKW load, one 64-period window | 0.1 min | 0.1 min |
 | clock_load | two pixels, idle and holding DONE, CLKW charge of each edge | 0.2 min | 0.3 min |
-| line_range | bias mirror and replica line, VCTRL on each rail, lock-point search and gain | 2.2 min | 3.4 min |
-| line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 0.9 min | 1.2 min |
-| line_mismatch | the same deck, 30 fixed-seed mismatch samples | 35.8 min in all | not run |
-| latch_decision | real bias mirror and line cells, bisection of two strobe times | 5.7 min | 7.8 min |
-| boundary_offset | three pixels at the lock point, photons bisected through a CLKW edge | 7.2 min | 10.8 min |
-| rail_sensitivity | replica line running at half the clock rate and a pixel line, lock on the running replica, pixel rails stepped by 2 mV, pixel on the replica legs' mean | 3.6 min | 4.9 min |
-| burst_coupling | one pixel line and 1023 mirrored onto the real servos | 2.3 min | 3.7 min |
-| array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 6.3 min for 30 samples | 0.2 min |
-| array_bias_loop | each servo's loop broken at its input, then 600 us start-ups from power-up and reset | 0.7 min | 0.6 min |
-| conversion | lock point, then 13 pixels in one 8-count window | 40.2 min | 38.7 min |
-| tdc_full | lock point, then 3 pixels in one 64-count window | 34.6 min | not run |
+| line_range | bias mirror and replica line, VCTRL on each rail, lock-point search and gain | 2.1 min | 2.9 min |
+| line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 1.0 min | 1.1 min |
+| line_mismatch | the same deck, 30 fixed-seed mismatch samples | 23.9 min in all | not run |
+| latch_decision | real bias mirror and line cells, bisection of two strobe times | 4.6 min | 6.9 min |
+| boundary_offset | three pixels at the lock point, photons bisected through a CLKW edge | 6.3 min | 11.7 min |
+| rail_sensitivity | replica line running at half the clock rate and a pixel line, lock on the running replica, pixel rails stepped by 2 mV, pixel on the replica legs' mean | 3.8 min | 5.5 min |
+| burst_coupling | one pixel line and 1023 mirrored onto the real servos | 2.4 min | 3.9 min |
+| array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 6.1 min for 30 samples | 0.2 min |
+| array_bias_loop | each servo's loop broken at its input, then 600 us start-ups from power-up and reset | 0.5 min | 0.5 min |
+| conversion | lock point, then 13 pixels in one 8-count window, in two whole-circuit runs of 6 and 7 | 20.1 min | 19.1 min |
+| tdc_full | lock point, then 3 pixels in one 64-count window | 26.7 min | not run |
 
-That run took 67 minutes on 8 cores and 445 CPU minutes in all, more than twice the 200 CPU
-minutes CI aims at. `signoff/cestdc.toml` ended in SIGNOFF OPEN with 23 of 35 spec items passed,
-every failure listed in `signoff/pending`, and the planted fault caught; `signoff/fine_line.toml`
-gave SIGNOFF PASS (DRC, LVS, extraction, the layout fault, and 3.57% extracted stage mismatch over
-30 seeds). pytest and the logic testbench passed. code_error_short and burst_coupling, listed
-before the pixel capacitor of design note 4.16, were met at every corner, and the ngspice fault of
-design note 4.13 did not recur. The drawn fine line has a configuration of its own,
-`signoff/fine_line.toml`, which judges the extracted line's stage mismatch over 30 fixed seeds
-and its DRC, LVS and layout fault.
+That run took 46 minutes on 8 cores, and its bench runs add up to 326 minutes of wall time, still
+above the 200 CPU minutes that CI aims at. `signoff/cestdc.toml` ended in SIGNOFF OPEN with 24 of
+35 spec items passed, every failure listed in `signoff/pending`, and the planted fault caught;
+`signoff/fine_line.toml` gave SIGNOFF PASS (DRC, LVS, extraction, the layout fault, and 3.57%
+extracted stage mismatch over 30 seeds). pytest and the logic testbench passed. The drawn fine
+line has a configuration of its own, `signoff/fine_line.toml`, which judges the extracted line's
+stage mismatch over 30 fixed seeds and its DRC, LVS and layout fault.
 
 Each block's shortest bench was also run once at six crossed corners outside the locked set
 (`make crossed`, configuration `sweeps/crossed.toml`, every figure in `doc/crossed_corners.csv`):
