@@ -21,7 +21,6 @@ FAILED = re.compile(r"(measure\s+'?\w+'?\s+failed|failed\s+.*measure|Error:|ERRO
                     r"Timestep too small|simulation\(s\) aborted|doAnalyses)", re.IGNORECASE)
 
 
-
 def expand(text):
     """Replace the $ROOT token that decks use for project files."""
     return text.replace("$ROOT", str(ROOT))
