@@ -8,7 +8,7 @@ BUILD    := build
 JOBS     ?= 4
 RTL      := rtl/window_ctrl.sv rtl/gray_counter.sv rtl/pixel_logic.sv
 HARNESS  := benches/cosim/tdc_harness.sv
-PIXELS   := 7 6 3
+PIXELS   := 8 7 6 3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all cosim layout logic test unit signoff conversion tdc_full crossed rst_release clean

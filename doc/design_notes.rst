@@ -94,17 +94,20 @@ was narrowed from 2.4 to 1.15 um and its pull-up from 1.0 to 0.5 um, which moves
 from 106 to 141 ps at tt, from about 165 to 225 ps at ss and from about 76 to 100 ps at ff. The
 zero now lies between -214 and -184 ps, and the gate's CLKW gate width fell from 5.25 to 3.5 um.
 
-1.8 A photon just ahead of the capture boundary is strobed late
----------------------------------------------------------------
+1.8 A photon just ahead of the capture boundary reads up to 3 LSB low
+---------------------------------------------------------------------
 
-With b in the upper half of the LSB, a photon 10 ps ahead of the capture boundary meets the
-decision latch as it closes, and EN, and so STROBE, came 53 ps (ff) to 312 ps (ss_cold) late.
-The latches then read stage 1 as passed (m = 1 at tt and ff, up to 3 at ss_cold) for photons
-that close to the boundary, which no row judges yet. With the narrower strobe gate of note 1.10
-the strobe comes 24 ps (ff_hot) to 262 ps (ss_cold) late, and stage 1 reads as passed at tt,
-ss_hot and ss_cold (single runs of boundary_offset at commit 70e2040). A faster path from the decision latch to
-EN would let wider arm starving devices bring b down to about 0.3 to 0.4 LSB. The case is
-listed (late_strobe).
+A HIT that reaches the decision latch as CLKW rises leaves the latch node part-way, and EN
+resolves late. STROBE follows EN, so the sense latches read the line late and the code comes out
+low. The boundary_codes bench places photons 2 ps apart from 19 ps ahead of the capture boundary
+to 3 ps past it, at CLKW edge 4 and at the window's last edge, and judges each code as conversion
+does. Its single run at ss_hot on the circuit of commit 5866c4d found the boundary 304.0 ps
+ahead of the CLKW edge and read codes 61 for the photons 19 to 5 ps ahead of the edge-4 boundary
+(ideal 62), 60 at 3 and 1 ps ahead (2 and 3 LSB low), and 73 at 1 ps past it (ideal 63). That
+photon resolved so late that its capture took the count of the next period. The 1 LSB row
+(code_error_boundary) is not met and is listed with the late strobe (late_strobe). The photons
+ahead of the last boundary read no valid code at all at ss_hot (note 1.12). Four attempts at
+the strobe gate are recorded in note 1.11.
 
 1.9 The window's last code is 1 - b wide
 ----------------------------------------
@@ -190,6 +193,66 @@ commit (``signoff sim``, one corner each) gave:
 The line zeros now lie within 0.09 LSB of t_lat, against 0.14 LSB before, and the late strobe of
 note 1.8 is shorter. The cost is a larger b at the ss corners (0.86 against 0.75 LSB at ss_hot),
 which narrows the window's last code there (note 1.9).
+
+1.11 Four attempts at the late strobe
+-------------------------------------
+
+The late strobe was traced in scratch copies of the boundary_offset deck at ss_hot (commit
+5866c4d), with the pixel's lock point held, the capture boundary bisected to 0.3 ps and photons
+swept from 80 ps ahead of it to 1 ps past it. On the present gate, EN of a photon 80 ps ahead of
+the boundary crosses half the supply 12 ps before the CLKW edge, and EN of one 1 ps ahead 117 ps
+after it. EN lags the latch node by 132 ps for a photon 60 ps ahead, because the latch node
+follows the starved arm gate's slow ramp and EN carries the capture register's clock load as well
+as the hold loop. The strobe's lateness grows by about 100 ps for each factor of e closer to the
+boundary (100 ps at 22 ps ahead, 424 ps at 1 ps ahead). The table gives the worst code error of
+the sweep over the photons ahead of the boundary, counted from a line zero moved by the change of
+the strobe time of the photon 80 ps ahead, and the b that follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst error
+     - b
+     - Why it was not kept
+   * - present gate
+     - 4 LSB (1 ps ahead)
+     - 0.86 LSB
+     -
+   * - 1: an inverter after the arm gate, so that the latch takes a sharp rising edge, and EN
+       buffered from the latch
+     - 4 LSB
+     - 1.41 LSB
+     - the inverter delays the decision and the buffer is weak against EN's load
+   * - 2: the strobe NAND clocked by CLKW through two local inverters, so that EN has settled
+       when the NAND's clock arrives, its pull-down widened to 2 um and the arm starving
+       devices 1.5 times wider
+     - 6 LSB
+     - 0.84 LSB
+     - EN still resolves up to 152 ps after the edge, and the sampling instant moves 38 ps later
+   * - 3: the NAND and the hold loop fed from a lighter node of their own, EN from the hold node
+     - 3 LSB
+     - 0.51 LSB
+     - EN, the capture clock, rises up to 628 ps after the edge and would take the next count
+   * - 4: a keeper of two small inverters for the hold loop, closed on a delayed local clock
+     - 5 LSB
+     - 0.94 LSB
+     - the lateness is not shorter, and the sampling instant moves 35 ps later
+
+None meets the row, each was tried at ss_hot only, and the slow resolution was not traced to one
+cause, so the gate is unchanged. The row stays listed with its figure.
+
+1.12 WIN closes before the window's last CLKW edge at the slow corners
+----------------------------------------------------------------------
+
+window_ctrl drops WIN and CKEN on the CLK edge that gives the window's last CLKW edge. The clock
+gate delays CLKW by 491 ps at ss_hot (322 ps at tt), and WIN reaches the pixels through its
+200 ohm driver and 1 pF of wire, so WIN falls about 340 ps ahead of the last CLKW edge at the
+pixel. A photon that arms later than that is never strobed. In the single boundary_codes run at
+ss_hot (commit 5866c4d), the twelve photons around the last capture boundary, 305 to 327 ps
+ahead of the last CLKW edge, all read invalid, so no photon read code 127 and code 126 lost part
+of its width as well. Nothing is changed yet. WIN would have to fall after the last CLKW edge at
+the farthest pixel. The case is carried by the code_error_boundary and dnl listings.
 
 2 Fine line
 ===========

@@ -85,7 +85,7 @@ def test_a_pixel_count_outside_the_array_fails(bad):
 
 
 def test_bench_capacitor_carries_the_design_value():
-    line = wholechip._clock_load(13)
+    line = wholechip.clock_load(13)
     name, plus, minus, value = line.split()
     assert (name, plus, minus) == ("CCLKW", "clkw", "0")
     assert float(value) == pytest.approx(design.ARRAY_CLOCK_LOAD - 13 * design.PIXEL_CLOCK_LOAD, rel=1e-4, abs=0)

@@ -111,7 +111,7 @@ def _supplies(corner):
 BIAS_NODES = ["xdll.vbn_r", "xdll.vbp_r", "vbn", "vbp"]
 
 
-def _held_dll(corner, title, control, vctrl):
+def held_dll(corner, title, control, vctrl):
     """Deck lines of the DLL with its loop opened at VCTRL by a held source.
 
     The source takes the pump current and the array legs settle unloaded. The
@@ -141,7 +141,7 @@ def _sweep(corner, stem, controls):
         for node in BIAS_NODES:
             control.append(f"meas tran {_flat(node)}{index} avg v({node}) "
                            f"from={measure_from:.4e} to={SEARCH_RUN:.4e}")
-    lines = _held_dll(corner, "cestdc lock point search", control, controls[0])
+    lines = held_dll(corner, "cestdc lock point search", control, controls[0])
     names = []
     for index in range(len(controls)):
         names += [f"delay{index}"] + [f"{_flat(node)}{index}" for node in BIAS_NODES]
@@ -199,18 +199,18 @@ def _snapshot(corner, vctrl):
     costs seconds with the DLL's .ic list in place (over an hour at ss_cold).
     """
     control = [f"tran 20p {SEARCH_RUN:.4e}", "set filetype=ascii", "write snapshot.raw"]
-    lines = _held_dll(corner, "cestdc locked DLL state", control, vctrl)
+    lines = held_dll(corner, "cestdc locked DLL state", control, vctrl)
     lines += ["VCKEN cken 0 0",
               "XGATE clk cken clkw vdd 0 clock_gate",
-              _clock_load(1),
-              *_array_bias_load(1),
+              clock_load(1),
+              *array_bias_load(1),
               f"VQ vq 0 {VQ}",
               f"VANODE anode 0 {-BREAKDOWN}",
               f"VSSA vssa 0 {GRID_DROP}",
               "VWIN win 0 0",
               f"VCLR clr 0 {corner.vdd}",
-              *_pixel(corner, 0, 1.0)]
-    spice.run(_write_deck(corner, "snapshot", lines), corner.workdir)
+              *pixel(corner, 0, 1.0)]
+    spice.run(write_deck(corner, "snapshot", lines), corner.workdir)
     waves = spice.read_raw_ascii(corner.workdir / "snapshot.raw")
     if "time" not in waves or abs(waves["time"][-1] - SEARCH_RUN) > 1e-12:
         raise SimulationError("the locked DLL state does not end at the end of its run")
@@ -236,7 +236,7 @@ def pixel_state(state, index):
             for name, value in state.items() if PIXEL_PREFIX.match(name)}
 
 
-def _array_bias_load(pixels):
+def array_bias_load(pixels):
     """Starving gates and bias feeds of the array beside `pixels` simulated pixels, and the bias wires.
 
     The gates are real devices, so the servos carry the array's gate leakage
@@ -254,12 +254,12 @@ def _array_bias_load(pixels):
             f"CWP vbp vdd {design.BIAS_WIRE:.4e}"]
 
 
-def _clock_load(pixels):
+def clock_load(pixels):
     """CLKW capacitor for the rest of the array beside `pixels` simulated pixels."""
     return f"CCLKW clkw 0 {design.clock_load_beside(pixels):.4e}"
 
 
-def _pixel(corner, index, t_trigger):
+def pixel(corner, index, t_trigger):
     """Deck lines of pixel `index` with its SPAD, on its own analog supply."""
     q = " ".join(f"q{index}_{k}" for k in range(1, 17))
     return [f"VDDA{index} vdda{index} 0 {corner.vdd - GRID_DROP}",
@@ -275,20 +275,27 @@ def clock_insertion(corner):
     lines += _supplies(corner)
     lines += [f"VCKEN cken 0 {v}",
               "XGATE clk cken clkw vdd 0 clock_gate",
-              _clock_load(0),
+              clock_load(0),
               f".tran 20p {clock_edge(edge + 1):.4e}",
               f".meas tran insertion trig v(clk) val={v / 2} rise={edge} targ v(clkw) val={v / 2} rise={edge}"]
     return _measured_run(corner, "insertion", lines, ["insertion"])["insertion"]
 
 
-def _write_deck(corner, stem, lines):
+def ic_lines(start):
+    """.ic lines of eight nodes each, in name order."""
+    names = sorted(start)
+    return [".ic " + " ".join(f"v({name})={start[name]:.5f}" for name in names[first:first + 8])
+            for first in range(0, len(names), 8)]
+
+
+def write_deck(corner, stem, lines):
     deck = corner.workdir / f"{stem}.sp"
     deck.write_text("\n".join(lines + [".end"]) + "\n")
     return deck
 
 
 def _measured_run(corner, stem, lines, names, optional=(), tolerated=None):
-    log = spice.run(_write_deck(corner, stem, lines), corner.workdir, tolerated=tolerated)
+    log = spice.run(write_deck(corner, stem, lines), corner.workdir, tolerated=tolerated)
     return spice.measures(log, names, optional=optional)
 
 
@@ -307,7 +314,7 @@ def harness_vvp(pixels):
     return path
 
 
-def _wrdata(vectors, stem, chunk=8):
+def wrdata_commands(vectors, stem, chunk=8):
     """wrdata commands of at most `chunk` vectors, and the file of each vector."""
     commands, where = [], {}
     for first in range(0, len(vectors), chunk):
@@ -319,7 +326,7 @@ def _wrdata(vectors, stem, chunk=8):
     return commands, where
 
 
-def _load(workdir, where):
+def load_waves(workdir, where):
     cache, waves, time = {}, {}, None
     for vector, (name, index, width) in where.items():
         if name not in cache:
@@ -353,7 +360,7 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     for j in range(count):
         vectors += [f"v(done{j})", f"i(vdda{j})", f"v(valid{j})"]
         vectors += [f"v(code{j}_{k})" for k in range(9, -1, -1)]
-    control, where = _wrdata(vectors, f"{pixels_label}_wave")
+    control, where = wrdata_commands(vectors, f"{pixels_label}_wave")
 
     lines = _head(corner, f"cestdc whole circuit, {pixels_label}", ["run", *control])
     lines += _supplies(corner)
@@ -367,10 +374,10 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
               f"VANODE anode 0 {-BREAKDOWN}",
               f"VSSA vssa 0 {GRID_DROP}",
               "XDLL clk rst iref vctrl vbn vbp vdd 0 dll",
-              *_array_bias_load(count),
+              *array_bias_load(count),
               f"RCKEN cken_drive cken {LOCAL_DRIVE}",
               "XGATE clk cken clkw vdd 0 clock_gate",
-              _clock_load(count),
+              clock_load(count),
               f"RWIN win_drive win {LINE_DRIVE}",
               f"CWIN win 0 {ARRAY_LINE_LOAD}",
               f"RCLR clr_drive clr {LINE_DRIVE}",
@@ -378,15 +385,13 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     start = {name: value for name, value in biases.items() if not PIXEL_PREFIX.match(name)}
     for j in range(count):
         start.update(pixel_state(biases, j))
-    names = sorted(start)
-    for first in range(0, len(names), 8):
-        lines.append(".ic " + " ".join(f"v({name})={start[name]:.5f}" for name in names[first:first + 8]))
+    lines += ic_lines(start)
 
     # pixels, each on its own analog supply
     digital_in = ["clk", "sync", "test", "rst_n", "clkw"]
     digital_out = ["cken_drive", "win_drive", "load", "clr_drive"] + [f"gray{k}" for k in range(5, -1, -1)]
     for j, photon in enumerate(window.photons):
-        lines += _pixel(corner, j, t_edge0_pixel + photon.offset)
+        lines += pixel(corner, j, t_edge0_pixel + photon.offset)
         digital_in += [f"en{j}", f"done{j}"] + [f"q{j}_{k}" for k in range(16, 0, -1)]
         digital_out += [f"code{j}_{k}" for k in range(9, -1, -1)] + [f"valid{j}"]
 
@@ -401,8 +406,8 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     lines += [f".model to_logic adc_bridge in_low={v / 2:.4f} in_high={v / 2:.4f} rise_delay=1p fall_delay=1p",
               f".model to_analog dac_bridge out_low=0 out_high={v} out_undef={v / 2} t_rise=50p t_fall=50p",
               f".tran 20p {t_stop:.4e}"]
-    spice.run(_write_deck(corner, pixels_label, lines), corner.workdir)
-    time, waves = _load(corner.workdir, where)
+    spice.run(write_deck(corner, pixels_label, lines), corner.workdir)
+    time, waves = load_waves(corner.workdir, where)
 
     # The run's last point stands for the stop time, which the deck rounds.
     if abs(time[-1] - t_stop) > 1e-12:
@@ -444,7 +449,7 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
     return t_edge0, results, drift, bias_moves
 
 
-def whole_circuits(corner, window, biases, insertion):
+def whole_circuits(corner, window, biases, insertion, label="conversion"):
     """One whole-circuit run for each run number of the window's photons, in turn.
 
     Every run holds the same DLL, clock gate and array load from the same
@@ -457,8 +462,8 @@ def whole_circuits(corner, window, biases, insertion):
     for run in runs:
         members = [k for k, photon in enumerate(window.photons) if photon.run == run]
         part = Window(window.last_edge, [window.photons[k] for k in members])
-        label = "conversion" if len(runs) == 1 else f"conversion_{run}"
-        t_edge0, part_results, drift, bias_moves = whole_circuit(corner, part, biases, insertion, label)
+        stem = label if len(runs) == 1 else f"{label}_{run}"
+        t_edge0, part_results, drift, bias_moves = whole_circuit(corner, part, biases, insertion, stem)
         for k, result in zip(members, part_results):
             results[k] = result
         edges.append(t_edge0)
