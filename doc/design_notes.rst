@@ -106,7 +106,7 @@ ahead of the CLKW edge and read codes 61 for the photons 19 to 5 ps ahead of the
 (ideal 62), 60 at 3 and 1 ps ahead (2 and 3 LSB low), and 73 at 1 ps past it (ideal 63). That
 photon resolved so late that its capture took the count of the next period. The 1 LSB row
 (code_error_boundary) is not met and is listed with the late strobe (late_strobe). The photons
-ahead of the last boundary read no valid code at all at ss_hot (note 1.12). Four attempts at
+ahead of the last boundary read no valid code at all at ss_hot (note 1.12). Six attempts at
 the strobe gate are recorded in note 1.11.
 
 1.9 The window's last code is 1 - b wide
@@ -194,8 +194,8 @@ The line zeros now lie within 0.09 LSB of t_lat, against 0.14 LSB before, and th
 note 1.8 is shorter. The cost is a larger b at the ss corners (0.86 against 0.75 LSB at ss_hot),
 which narrows the window's last code there (note 1.9).
 
-1.11 Four attempts at the late strobe
--------------------------------------
+1.11 Six attempts at the late strobe
+------------------------------------
 
 The late strobe was traced in scratch copies of the boundary_offset deck at ss_hot (commit
 5866c4d), with the pixel's lock point held, the capture boundary bisected to 0.3 ps and photons
@@ -238,9 +238,25 @@ the strobe time of the photon 80 ps ahead, and the b that follows.
      - 5 LSB
      - 0.94 LSB
      - the lateness is not shorter, and the sampling instant moves 35 ps later
+   * - 5: two inverters ahead of a 0.6 um input gate, so that the latch takes a sharp falling
+       edge, the keeper of attempt 4, EN's driver 2.4 um / 1.2 um, arm starving devices 1.5
+       times wider
+     - 3 LSB
+     - 1.24 LSB
+     - EN is sharp but resolves 313 ps after the edge for a photon 1 ps ahead, and b is over
+       1 LSB
+   * - 6: the hold loop's gate widened to 1.2 um on local clocks (clkwb and a delayed copy), so
+       that its CLKW load does not grow, with the keeper of attempt 4
+     - 3 LSB at 5 ps ahead, where the sweep was stopped
+     - 0.94 and 1.02 LSB with a 0.6 and a 0.4 um input gate
+     - STROBE still comes 340 ps after EN crosses half the supply for a photon 8 ps ahead
 
-None meets the row, each was tried at ss_hot only, and the slow resolution was not traced to one
-cause, so the gate is unchanged. The row stays listed with its figure.
+None meets the row, each was tried at ss_hot only, so the gate is unchanged, and the row stays
+listed with its figure. Two findings point the next attempt. On the present gate, STROBE comes
+400 to 560 ps after EN crosses half the supply for the photons within 5 ps of the boundary,
+against 270 ps for a photon 80 ps ahead, so EN rises slowly through the strobe NAND's threshold
+there. With a sharp latch input (attempt 5), EN's edge is clean and the lateness is set by how
+late EN resolves.
 
 1.12 WIN closes before the window's last CLKW edge at the slow corners
 ----------------------------------------------------------------------
