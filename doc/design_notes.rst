@@ -106,7 +106,7 @@ ahead of the CLKW edge and read codes 61 for the photons 19 to 5 ps ahead of the
 (ideal 62), 60 at 3 and 1 ps ahead (2 and 3 LSB low), and 73 at 1 ps past it (ideal 63). That
 photon resolved so late that its capture took the count of the next period. The 1 LSB row
 (code_error_boundary) is not met and is listed with the late strobe (late_strobe). The photons
-ahead of the last boundary read no valid code at all at ss_hot (note 1.12). Six attempts at
+ahead of the last boundary read no valid code at all at ss_hot (note 1.12). Seven attempts at
 the strobe gate are recorded in note 1.11.
 
 1.9 The window's last code is 1 - b wide
@@ -194,8 +194,8 @@ The line zeros now lie within 0.09 LSB of t_lat, against 0.14 LSB before, and th
 note 1.8 is shorter. The cost is a larger b at the ss corners (0.86 against 0.75 LSB at ss_hot),
 which narrows the window's last code there (note 1.9).
 
-1.11 Six attempts at the late strobe
-------------------------------------
+1.11 Seven attempts at the late strobe
+--------------------------------------
 
 The late strobe was traced in scratch copies of the boundary_offset deck at ss_hot (commit
 5866c4d), with the pixel's lock point held, the capture boundary bisected to 0.3 ps and photons
@@ -250,13 +250,21 @@ the strobe time of the photon 80 ps ahead, and the b that follows.
      - 3 LSB at 5 ps ahead, where the sweep was stopped
      - 0.94 and 1.02 LSB with a 0.6 and a 0.4 um input gate
      - STROBE still comes 340 ps after EN crosses half the supply for a photon 8 ps ahead
+   * - 7: attempt 5's sharp input with attempt 6's hold loop (1.2 um on local clocks), EN's
+       driver 2.4 um / 1.2 um, arm starving devices 2 times wider
+     - 1 LSB from 80 to 1 ps ahead; 2 LSB at 1 ps past, where STROBE came 327 ps late
+     - 1.32 LSB (ss_hot), 0.16 LSB (ff_hot)
+     - the two sharpening inverters are unlocked delays, so b spreads over 1.16 LSB between the
+       corners, more than the 0 to 1 LSB row can hold
 
-None meets the row, each was tried at ss_hot only, so the gate is unchanged, and the row stays
-listed with its figure. Two findings point the next attempt. On the present gate, STROBE comes
-400 to 560 ps after EN crosses half the supply for the photons within 5 ps of the boundary,
-against 270 ps for a photon 80 ps ahead, so EN rises slowly through the strobe NAND's threshold
-there. With a sharp latch input (attempt 5), EN's edge is clean and the lateness is set by how
-late EN resolves.
+None meets the row, each was tried at one or two corners only, so the gate is unchanged, and the
+row stays listed with its figure. Attempt 7 brings the strobe of a photon 5 ps ahead within
+106 ps of that of a photon 80 ps ahead (364 against 258 ps after the edge at ss_hot), so a sharp
+latch input and a strong hold loop shorten the lateness. The delay of the sharpening stages must
+then be locked to the line, or made up elsewhere, to keep b inside its row. On the present gate,
+by contrast, STROBE comes 400 to 560 ps after EN crosses half the supply for the photons within
+5 ps of the boundary, against 270 ps for a photon 80 ps ahead, so there EN rises slowly through
+the strobe NAND's threshold.
 
 1.12 WIN closes before the window's last CLKW edge at the slow corners
 ----------------------------------------------------------------------

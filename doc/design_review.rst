@@ -283,5 +283,5 @@ are listed in ``signoff/pending``.
    * - L17
      - A photon 1 to 3 ps ahead of a capture boundary read 2 to 3 LSB low at ss_hot.
      - blocking
-     - Not mended yet; six strobe-gate attempts missed (design notes 1.8, 1.11, 1.12).
+     - Not mended yet; seven strobe-gate attempts missed (design notes 1.8, 1.11, 1.12).
      - boundary_codes (``code_error_boundary``, listed)
