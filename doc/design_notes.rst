@@ -103,10 +103,14 @@ low. The boundary_codes bench places photons 2 ps apart from 19 ps ahead of the 
 to 3 ps past it, at CLKW edge 4 and at the window's last edge, and judges each code as conversion
 does. Its single run at ss_hot on the circuit of commit 5866c4d found the boundary 304.0 ps
 ahead of the CLKW edge and read codes 61 for the photons 19 to 5 ps ahead of the edge-4 boundary
-(ideal 62), 60 at 3 and 1 ps ahead (2 and 3 LSB low), and 73 at 1 ps past it (ideal 63). That
-photon resolved so late that its capture took the count of the next period. The 1 LSB row
+(ideal 62), 60 at 3 ps ahead (ideal 62) and at 1 ps ahead (ideal 63), and 73 at 1 ps past it
+(ideal 63). That
+photon resolved so late that its capture took the count of the next period. The clean-clone
+run at commit 45554f9 read the same codes at ss_hot. At ss_cold the photons ahead of the edge-4
+boundary read up to 4 LSB low, and the two just past it, still strobed at edge 4, 5 and 6 LSB
+low. At tt and ff_cold edge 4 reads within 1 LSB, and at ff_hot exactly. The 1 LSB row
 (code_error_boundary) is not met and is listed with the late strobe (late_strobe). The photons
-ahead of the last boundary read no valid code at all at ss_hot (note 1.12). Seven attempts at
+ahead of the last boundary read no valid code at all (note 1.12). Seven attempts at
 the strobe gate are recorded in note 1.11.
 
 1.9 The window's last code is 1 - b wide
@@ -266,17 +270,20 @@ by contrast, STROBE comes 400 to 560 ps after EN crosses half the supply for the
 5 ps of the boundary, against 270 ps for a photon 80 ps ahead, so there EN rises slowly through
 the strobe NAND's threshold.
 
-1.12 WIN closes before the window's last CLKW edge at the slow corners
-----------------------------------------------------------------------
+1.12 Photons just ahead of the window's last capture boundary read invalid
+-------------------------------------------------------------------------
 
-window_ctrl drops WIN and CKEN on the CLK edge that gives the window's last CLKW edge. The clock
-gate delays CLKW by 491 ps at ss_hot (322 ps at tt), and WIN reaches the pixels through its
-200 ohm driver and 1 pF of wire, so WIN falls about 340 ps ahead of the last CLKW edge at the
-pixel. A photon that arms later than that is never strobed. In the single boundary_codes run at
-ss_hot (commit 5866c4d), the twelve photons around the last capture boundary, 305 to 327 ps
-ahead of the last CLKW edge, all read invalid, so no photon read code 127 and code 126 lost part
-of its width as well. Nothing is changed yet. WIN would have to fall after the last CLKW edge at
-the farthest pixel. The case is carried by the code_error_boundary and dnl listings.
+window_ctrl drops WIN and CKEN on the CLK edge that gives the window's last CLKW edge, and the
+clock gate delays CLKW by 244 ps (ff_hot) to 491 ps (ss_hot), so WIN falls before the last CLKW
+edge reaches the pixel. With WIN's 200 ohm driver and 1 pF of wire that is about 340 ps ahead of
+the edge at ss_hot and tens of ps ahead at ff_hot (estimates from the insertion and the RC, not
+measured). The arm gate takes WIN as an input while the decision latch is still transparent, so
+WIN's fall can undo an arm before the latch holds it. In the clean-clone run at commit 45554f9
+the ten photons from 19 to 1 ps ahead of the last capture boundary read invalid at every corner,
+so no photon read code 127. How far ahead of the boundary the loss reaches was not measured, and
+the mechanism at the fast corners was not traced; tdc_full's photon at code 1021 of the full
+window reads valid. Nothing is changed yet. The case is carried by the code_error_boundary and
+dnl listings.
 
 2 Fine line
 ===========

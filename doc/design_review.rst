@@ -281,7 +281,8 @@ are listed in ``signoff/pending``.
      - Stated as a first code narrower than one LSB (design note 4.14).
      - README; dnl in ``signoff/pending``
    * - L17
-     - A photon 1 to 3 ps ahead of a capture boundary read 2 to 3 LSB low at ss_hot.
+     - Photons just ahead of a capture boundary read up to 4 LSB low at the ss corners, and
+       those ahead of the last boundary read invalid.
      - blocking
      - Not mended yet; seven strobe-gate attempts missed (design notes 1.8, 1.11, 1.12).
      - boundary_codes (``code_error_boundary``, listed)

@@ -81,10 +81,10 @@ specification that are not met or not measured are listed, with their reasons, i
 | coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.63 (tt), 0.86 (ss_hot), 0.82 (ss_cold), 0.46 (ff_cold), 0.48 LSB (ff_hot), unlocked part 113 ps at tt | boundary_offset, single runs at 70e2040 |
 | line zero against t_lat = -180 ps (project row) | within 0.15 LSB | -0.05 (tt), -0.09 (ss_hot), -0.09 (ss_cold), 0.03 (ff_cold), 0.08 LSB (ff_hot) | boundary_offset, single runs at 70e2040 |
 | code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB (tt, ss_hot, ss_cold, ff_cold), 0 LSB (ff_hot), every start valid (single runs at 70e2040); at ff_hot a photon just after the code zero still reads code -1 with VALID low and is lost, so the window's first code is narrower than one LSB there; one STROBE per window, stale start invalid. The twelve starts hold no photon within about 20 ps of a capture boundary, and for such photons the row is not met (next row) | conversion (design notes 4.14, 4.16) |
-| code error, photons 2 ps apart from 19 ps ahead of a capture boundary to 3 ps past it, at CLKW edge 4 and the window's last edge (project row) | at most 1 LSB | not met, listed: at ss_hot a photon just ahead of the edge-4 boundary reads up to 3 LSB low, because the decision latch resolves late and STROBE follows it, and one 1 ps past it reads 10 LSB high, because its late capture took the next count; every photon ahead of the last boundary reads invalid, because WIN falls about 340 ps ahead of the last CLKW edge at the pixel | boundary_codes, ss_hot, single run at 5866c4d (design notes 1.8, 1.11, 1.12) |
+| code error, photons 2 ps apart from 19 ps ahead of a capture boundary to 3 ps past it, at CLKW edge 4 and the window's last edge (project row) | at most 1 LSB | not met, listed: the photons ahead of the last boundary read invalid at every corner (design note 1.12); at edge 4 a photon just ahead of the boundary reads up to 3 LSB low (ss_hot) and 4 LSB low (ss_cold), because the decision latch resolves late and STROBE follows it, and one 1 ps past it reads 10 LSB high at ss_hot, because its late capture took the next count; within 1 LSB at edge 4 at tt, ff_cold and ff_hot | boundary_codes, clean-clone run at 45554f9 (design notes 1.8, 1.11, 1.12) |
 | code error, full window | at most 1 LSB | 0 LSB at three starts (codes 50, 504, 1021) | tdc_full, tt, single run at 70e2040 |
 | pixel analog current at 1 M conversions/s | at most 2 uA | 0.58 uA (579 fC a conversion up to LOAD, without the clearing by CLR that follows it, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt, single run at 70e2040, design note 4.15 |
-| DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.46 to -0.86 LSB over the corners from boundary_offset's b; at ss_hot no photon reads it at all, because WIN closes first (boundary_codes, single run at 5866c4d) | boundary_offset (b), boundary_codes, design notes 1.9 and 1.12 |
+| DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.46 to -0.86 LSB over the corners from boundary_offset's b; no photon reads it at all in boundary_codes at any corner (clean-clone run at 45554f9) | boundary_offset (b), boundary_codes, design notes 1.9 and 1.12 |
 | logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | `make logic` (Icarus, outside sign-off) |
 
 The array servos draw 28.3 uA at tt and need 285 us after power-up and 312 us after the reset's
@@ -169,11 +169,15 @@ runs shared eight cores, so the wall times stand somewhat above the CPU times.
 | array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 6.1 min for 30 samples | 0.2 min |
 | array_bias_loop | each servo's loop broken at its input, then 600 us start-ups from power-up and reset | 0.5 min | 0.5 min |
 | conversion | lock point, then 13 pixels in one 8-count window, in two whole-circuit runs of 6 and 7 | 20.1 min | 19.1 min |
-| boundary_codes | lock point, capture boundary bisected on the held DLL in six runs of three pixels, then 24 pixels in one 8-count window, in three whole-circuit runs of 8 | not in that run | not in that run |
+| boundary_codes | lock point, capture boundary bisected on the held DLL in six runs of three pixels, then 24 pixels in one 8-count window, in three whole-circuit runs of 8 | 96.7 min (run at 45554f9) | 91.4 min (run at 45554f9) |
 | tdc_full | lock point, then 3 pixels in one 64-count window | 26.7 min | not run |
 
-boundary_codes came later. Its single run at ss_hot on the circuit of commit 5866c4d took 56.6
-minutes, with nine runs sharing eight cores. The clean-clone run took 46 minutes on 8 cores, and its bench runs add up to 326 minutes of wall time, still
+boundary_codes came later. In the clean-clone run at commit 45554f9 it took 96.7 minutes at tt and
+91.4 at ss_cold, and that run took 162 minutes on 8 cores, with up to two scratch ngspice runs
+beside it for its first 35 minutes. Its other benches took about twice the times in the table
+(conversion 44.4 minutes at tt, tdc_full 58.7). It passed: pytest, the logic testbench and
+`signoff/fine_line.toml` (SIGNOFF PASS), and `signoff/cestdc.toml` ended in SIGNOFF OPEN with 24
+of 36 spec items passed and every failure listed. The clean-clone run at afddd58 took 46 minutes on 8 cores, and its bench runs add up to 326 minutes of wall time, still
 above the 200 CPU minutes that CI aims at. `signoff/cestdc.toml` ended in SIGNOFF OPEN with 24 of
 35 spec items passed, every failure listed in `signoff/pending`, and the planted fault caught;
 `signoff/fine_line.toml` gave SIGNOFF PASS (DRC, LVS, extraction, the layout fault, and 3.57%
