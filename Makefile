@@ -11,7 +11,7 @@ HARNESS  := benches/cosim/tdc_harness.sv
 PIXELS   := 8 7 6 3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim layout logic test unit signoff conversion tdc_full crossed rst_release clean
+.PHONY: all cosim layout logic test unit signoff conversion tdc_full crossed boundary_codes rst_release clean
 
 all: cosim layout
 
@@ -88,6 +88,19 @@ clean:
 
 crossed: all
 	$(PYTHON) -m cestdc.crossed
+
+# ------------------------------------------------------------------
+# Photons around a capture boundary at every corner, outside sign-off
+# (about an hour of one core a corner); results in doc/boundary_codes.csv
+# ------------------------------------------------------------------
+
+BOUNDARY_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
+boundary_codes: all
+	$(PYTHON) -m cestdc.sweep sweeps/boundary_codes.toml --bench boundary_codes \
+	    $(foreach c,$(BOUNDARY_CORNERS),--corner $(c)) --jobs $(JOBS) \
+	    --result doc/boundary_codes.csv --out $(BUILD)/boundary_codes \
+	    --generator "python3 -m cestdc.sweep (make boundary_codes)"
 
 # ------------------------------------------------------------------
 # DLL lock with the reset release stepped through one clock period,

@@ -1068,6 +1068,29 @@ read 1 LSB at tt, ss_hot, ss_cold and ff_cold and 0 LSB at ff_hot, with no inval
 single runs had. The same deck split in two ran past the start under all 120 root lengths of the
 sweep above (six-pixel run at ff_hot).
 
+4.19 CI ran past its 120 minutes with boundary_codes in sign-off
+----------------------------------------------------------------
+
+The clean-clone run at 45554f9 took 162 minutes on 8 cores, against 46 minutes at afddd58, and
+the CI run of the same commit was stopped at 120 minutes inside the whole circuit's spec check.
+boundary_codes alone took 88.7 to 100.7 minutes a corner there, and 56.5 minutes in a single run
+at ss_hot: the lock point, six search runs of three pixels, and three whole-circuit runs of eight
+pixels over 36 ns, about 15 minutes each. Signoff started it after conversion, so it also set
+the run's end. A scratch run of the first 8 ns of its tt deck (the run at 45554f9) solved 14792
+equations at 533 time points and spent 127 of its 152 s loading the devices, so a run's cost
+follows the pixels times the simulated time; eight copies side by side each took 1.43 times as
+long. The 24 photons need 24 pixels through the window and its read-out. By that proportion,
+cutting the lead-in from 14.5 ns to 4.5 ns would leave the three runs at about 30 minutes of one
+core a corner and the bench at about 45, some 220 minutes over the five corners, two thirds of
+the 326 minutes of wall time of all runs at afddd58 (an estimate; it was not run).
+
+Fix: boundary_codes runs outside sign-off, by ``make boundary_codes`` (configuration
+``sweeps/boundary_codes.toml``, which includes the sign-off configuration and adds the bench),
+and its figures are kept in ``doc/boundary_codes.csv``. The row code_error_boundary stays in
+``signoff/cestdc.toml``, where it reads as not run, and its pending row gives the make target's
+figures. The runner that ``make crossed`` used became ``cestdc/sweep.py``, shared by both
+targets.
+
 5 Delay-locked loop
 ===================
 

@@ -285,4 +285,4 @@ are listed in ``signoff/pending``.
        those ahead of the last boundary read invalid.
      - blocking
      - Not mended yet; seven strobe-gate attempts missed (design notes 1.8, 1.11, 1.12).
-     - boundary_codes (``code_error_boundary``, listed)
+     - boundary_codes, ``make boundary_codes`` (``code_error_boundary``, listed)

@@ -123,6 +123,10 @@ python3 -m pip install -r requirements.txt && make conversion
 make test
 ```
 
+`make boundary_codes` runs the boundary_codes bench at the five corners, four at a time
+(`JOBS=5` for all at once), and `make crossed` the block benches at the crossed corners; both
+record what they print in `doc/`.
+
 ## 5 Assumptions
 
 The figures rest on the following assumptions.
@@ -169,15 +173,19 @@ runs shared eight cores, so the wall times stand somewhat above the CPU times.
 | array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 6.1 min for 30 samples | 0.2 min |
 | array_bias_loop | each servo's loop broken at its input, then 600 us start-ups from power-up and reset | 0.5 min | 0.5 min |
 | conversion | lock point, then 13 pixels in one 8-count window, in two whole-circuit runs of 6 and 7 | 20.1 min | 19.1 min |
-| boundary_codes | lock point, capture boundary bisected on the held DLL in six runs of three pixels, then 24 pixels in one 8-count window, in three whole-circuit runs of 8 | 96.7 min (run at 45554f9) | 91.4 min (run at 45554f9) |
 | tdc_full | lock point, then 3 pixels in one 64-count window | 26.7 min | not run |
 
-boundary_codes came later. In the clean-clone run at commit 45554f9 it took 96.7 minutes at tt and
-91.4 at ss_cold, and that run took 162 minutes on 8 cores, with up to two scratch ngspice runs
-beside it for its first 35 minutes. Its other benches took about twice the times in the table
-(conversion 44.4 minutes at tt, tdc_full 58.7). It passed: pytest, the logic testbench and
-`signoff/fine_line.toml` (SIGNOFF PASS), and `signoff/cestdc.toml` ended in SIGNOFF OPEN with 24
-of 36 spec items passed and every failure listed. The clean-clone run at afddd58 took 46 minutes on 8 cores, and its bench runs add up to 326 minutes of wall time, still
+One further bench, boundary_codes, runs outside sign-off, by `make boundary_codes`
+(configuration `sweeps/boundary_codes.toml`, figures in `doc/boundary_codes.csv`), because it
+takes about an hour of one core at each corner: the lock point, the capture boundary bisected on
+the held DLL in six runs of three pixels, then 24 pixels in one 8-count window, in three
+whole-circuit runs of eight. In the clean-clone run at commit 45554f9, where it still ran inside
+sign-off, it took 88.7 to 100.7 minutes a corner, the run took 162 minutes on 8 cores and the
+other benches about twice the times in the table; CI stops a run at 120 minutes (design note
+4.19). Its row, code_error_boundary, stays in `signoff/cestdc.toml`, where it reads as not run,
+and is listed in `signoff/pending` with the figures of the make target.
+
+The clean-clone run at afddd58 took 46 minutes on 8 cores, and its bench runs add up to 326 minutes of wall time, still
 above the 200 CPU minutes that CI aims at. `signoff/cestdc.toml` ended in SIGNOFF OPEN with 24 of
 35 spec items passed, every failure listed in `signoff/pending`, and the planted fault caught;
 `signoff/fine_line.toml` gave SIGNOFF PASS (DRC, LVS, extraction, the layout fault, and 3.57%
