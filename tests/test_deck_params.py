@@ -89,3 +89,19 @@ def test_bench_capacitor_carries_the_design_value():
     name, plus, minus, value = line.split()
     assert (name, plus, minus) == ("CCLKW", "clkw", "0")
     assert float(value) == pytest.approx(design.ARRAY_CLOCK_LOAD - 13 * design.PIXEL_CLOCK_LOAD, rel=1e-4, abs=0)
+
+
+def test_pixels_start_copies_the_idle_pixel_and_drops_held_nodes():
+    state = {"vctrl": 0.58, "xdll.vdum": 0.58, "vbn": 0.52, "xpix0.hit": 0.001, "en0": 0.002, "q0_16": 1.2}
+    start = wholechip.pixels_start(state, 2, held=("vctrl", "xdll.vdum"))
+    assert start == {"vbn": 0.52, "xpix0.hit": 0.001, "en0": 0.002, "q0_16": 1.2,
+                     "xpix1.hit": 0.001, "en1": 0.002, "q1_16": 1.2}
+    assert "vctrl" in wholechip.pixels_start(state, 1)
+    assert not any(name.startswith("xpix") for name in wholechip.pixels_start(state, 0))
+
+
+def test_array_lines_put_each_source_before_its_wire():
+    lines = wholechip.array_lines(["VWIN win_drive 0 1"], ["VCLR clr_drive 0 0"])
+    assert lines[0] == "VWIN win_drive 0 1" and lines[1].startswith("RWIN win_drive win")
+    assert lines[3] == "VCLR clr_drive 0 0" and lines[4].startswith("RCLR clr_drive clr")
+    assert len(wholechip.array_lines()) == 4

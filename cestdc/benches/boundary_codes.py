@@ -57,23 +57,13 @@ def _search_deck(corner, biases, insertion, tries):
               "XGATE clk cken clkw vdd 0 clock_gate",
               wholechip.clock_load(len(tries)),
               *wholechip.array_bias_load(len(tries)),
-              f"VQ vq 0 {wholechip.VQ}",
-              f"VANODE anode 0 {-wholechip.BREAKDOWN}",
-              f"VSSA vssa 0 {wholechip.GRID_DROP}",
-              f"VWIN win_drive 0 pwl(0 0 {armed:.4e} 0 {armed + 50e-12:.4e} {v})",
-              f"RWIN win_drive win {wholechip.LINE_DRIVE}",
-              f"CWIN win 0 {wholechip.ARRAY_LINE_LOAD}",
-              f"VCLR clr_drive 0 pwl(0 {v} {armed:.4e} {v} {armed + 50e-12:.4e} 0)",
-              f"RCLR clr_drive clr {wholechip.LINE_DRIVE}",
-              f"CCLR clr 0 {wholechip.ARRAY_LINE_LOAD}"]
-    # VCTRL and the pumps' dummy nodes are held by the deck's own sources
-    held = ("vctrl", "xdll.vdum", "xdll.vdumn")
-    start = {name: value for name, value in biases.items()
-             if not wholechip.PIXEL_PREFIX.match(name) and name not in held}
+              *wholechip.pixel_rails(),
+              *wholechip.array_lines([f"VWIN win_drive 0 pwl(0 0 {armed:.4e} 0 {armed + 50e-12:.4e} {v})"],
+                                     [f"VCLR clr_drive 0 pwl(0 {v} {armed:.4e} {v} {armed + 50e-12:.4e} 0)"])]
     for j, t_rel in enumerate(tries):
-        start.update(wholechip.pixel_state(biases, j))
         lines += wholechip.pixel(corner, j, edge + insertion + t_rel)
-    lines += wholechip.ic_lines(start)
+    # VCTRL and the pumps' dummy nodes are held by the deck's own sources
+    lines += wholechip.ic_lines(wholechip.pixels_start(biases, len(tries), held=("vctrl", "xdll.vdum", "xdll.vdumn")))
     lines.append(f".tran 20p {t_stop:.4e}")
     return lines, where
 

@@ -204,9 +204,7 @@ def _snapshot(corner, vctrl):
               "XGATE clk cken clkw vdd 0 clock_gate",
               clock_load(1),
               *array_bias_load(1),
-              f"VQ vq 0 {VQ}",
-              f"VANODE anode 0 {-BREAKDOWN}",
-              f"VSSA vssa 0 {GRID_DROP}",
+              *pixel_rails(),
               "VWIN win 0 0",
               f"VCLR clr 0 {corner.vdd}",
               *pixel(corner, 0, 1.0)]
@@ -265,6 +263,31 @@ def pixel(corner, index, t_trigger):
     return [f"VDDA{index} vdda{index} 0 {corner.vdd - GRID_DROP}",
             f"XSPAD{index} spad{index} anode spad_model tphoton={t_trigger:.5e} vbd={BREAKDOWN}",
             f"XPIX{index} spad{index} vq clkw win clr vbn vbp en{index} done{index} {q} vdda{index} vssa pixel"]
+
+
+def pixel_rails():
+    """Quench gate bias, SPAD anode and the ground drop at the farthest pixel."""
+    return [f"VQ vq 0 {VQ}",
+            f"VANODE anode 0 {-BREAKDOWN}",
+            f"VSSA vssa 0 {GRID_DROP}"]
+
+
+def array_lines(win_source=(), clr_source=()):
+    """WIN and CLR wires across the array from their drivers' nodes, each after its own source lines."""
+    return [*win_source,
+            f"RWIN win_drive win {LINE_DRIVE}",
+            f"CWIN win 0 {ARRAY_LINE_LOAD}",
+            *clr_source,
+            f"RCLR clr_drive clr {LINE_DRIVE}",
+            f"CCLR clr 0 {ARRAY_LINE_LOAD}"]
+
+
+def pixels_start(state, count, held=()):
+    """.ic start: the snapshot's nodes outside its idle pixel, less `held`, and `count` copies of that pixel."""
+    start = {name: value for name, value in state.items() if not PIXEL_PREFIX.match(name) and name not in held}
+    for index in range(count):
+        start.update(pixel_state(state, index))
+    return start
 
 
 def clock_insertion(corner):
@@ -370,22 +393,14 @@ def whole_circuit(corner, window, biases, insertion, pixels_label="conversion"):
               f"{clock_edge(sync_cycle) - 0.95e-9:.4e} {v} {clock_edge(sync_cycle) + 0.95e-9:.4e} {v} "
               f"{clock_edge(sync_cycle) + 1e-9:.4e} 0)",
               f"VTEST test 0 {v if window.last_edge == design.SHORT else 0}",
-              f"VQ vq 0 {VQ}",
-              f"VANODE anode 0 {-BREAKDOWN}",
-              f"VSSA vssa 0 {GRID_DROP}",
+              *pixel_rails(),
               "XDLL clk rst iref vctrl vbn vbp vdd 0 dll",
               *array_bias_load(count),
               f"RCKEN cken_drive cken {LOCAL_DRIVE}",
               "XGATE clk cken clkw vdd 0 clock_gate",
               clock_load(count),
-              f"RWIN win_drive win {LINE_DRIVE}",
-              f"CWIN win 0 {ARRAY_LINE_LOAD}",
-              f"RCLR clr_drive clr {LINE_DRIVE}",
-              f"CCLR clr 0 {ARRAY_LINE_LOAD}"]
-    start = {name: value for name, value in biases.items() if not PIXEL_PREFIX.match(name)}
-    for j in range(count):
-        start.update(pixel_state(biases, j))
-    lines += ic_lines(start)
+              *array_lines()]
+    lines += ic_lines(pixels_start(biases, count))
 
     # pixels, each on its own analog supply
     digital_in = ["clk", "sync", "test", "rst_n", "clkw"]
