@@ -81,7 +81,7 @@ specification that are not met or not measured are listed, with their reasons, i
 | coarse-fine boundary offset b (project row) | 0 to 1 LSB | 0.63 (tt), 0.86 (ss_hot), 0.82 (ss_cold), 0.46 (ff_cold), 0.48 LSB (ff_hot), unlocked part 113 ps at tt | boundary_offset, single runs at 70e2040 |
 | line zero against t_lat = -180 ps (project row) | within 0.15 LSB | -0.05 (tt), -0.09 (ss_hot), -0.09 (ss_cold), 0.03 (ff_cold), 0.08 LSB (ff_hot) | boundary_offset, single runs at 70e2040 |
 | code error, 8-count window, 12 starts | at most 1 LSB | 1 LSB (tt, ss_hot, ss_cold, ff_cold), 0 LSB (ff_hot), every start valid (single runs at 70e2040); at ff_hot a photon just after the code zero still reads code -1 with VALID low and is lost, so the window's first code is narrower than one LSB there; one STROBE per window, stale start invalid. The twelve starts hold no photon within about 20 ps of a capture boundary, and for such photons the row is not met (next row) | conversion (design notes 4.14, 4.16) |
-| code error, photons 2 ps apart from 19 ps ahead of a capture boundary to 3 ps past it, at CLKW edge 4 and the window's last edge (project row) | at most 1 LSB | not met, listed: the photons ahead of the last boundary read invalid at every corner (design note 1.12); at edge 4 a photon just ahead of the boundary reads up to 3 LSB low (ss_hot) and 4 LSB low (ss_cold), because the decision latch resolves late and STROBE follows it, and one 1 ps past it reads 10 LSB high at ss_hot, because its late capture took the next count; within 1 LSB at edge 4 at tt, ff_cold and ff_hot | boundary_codes, clean-clone run at 45554f9 (design notes 1.8, 1.11, 1.12) |
+| code error, photons 2 ps apart from 19 ps ahead of a capture boundary to 3 ps past it, at CLKW edge 4 and the window's last edge (project row) | at most 1 LSB | not met, listed: the photons ahead of the last boundary read invalid at every corner (design note 1.12); at edge 4 a photon just ahead of the boundary reads up to 3 LSB low (ss_hot) and 4 LSB low (ss_cold), because the decision latch resolves late and STROBE follows it, and one 1 ps past it reads 10 LSB high at ss_hot, because its late capture took the next count; within 1 LSB at edge 4 at tt, ff_cold and ff_hot | boundary_codes, clean-clone run at 45554f9; the same codes in `make boundary_codes` at 61d3edf, outside sign-off (`doc/boundary_codes.csv`; design notes 1.8, 1.11, 1.12, 4.19) |
 | code error, full window | at most 1 LSB | 0 LSB at three starts (codes 50, 504, 1021) | tdc_full, tt, single run at 70e2040 |
 | pixel analog current at 1 M conversions/s | at most 2 uA | 0.58 uA (579 fC a conversion up to LOAD, without the clearing by CLR that follows it, 2.2 nA idle), VCTRL drift 1.8 mV | tdc_full, tt, single run at 70e2040, design note 4.15 |
 | DNL, INL, jitter, model agreement | model rows | the model is not built yet; the window's last code is 1 - b wide, DNL -0.46 to -0.86 LSB over the corners from boundary_offset's b; no photon reads it at all in boundary_codes at any corner (clean-clone run at 45554f9) | boundary_offset (b), boundary_codes, design notes 1.9 and 1.12 |
