@@ -18,6 +18,7 @@ from cestdc.spice import ROOT
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW     = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*:\s*([-+0-9.eE]*)")
 PAIR    = re.compile(r"(\w+)=([-+0-9.eE]+(?:\.\.[-+0-9.eE]+)?)")
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+|inf|-inf|nan)\s*$", re.M)
 HEADER  = ["bench", "corner", "row", "verdict", "value"]
 
 
@@ -38,12 +39,36 @@ def parse(bench, corner, text):
     return records
 
 
+def bench_figures(log):
+    """Every 'name = number' line of a command bench's log; a missing log gives none."""
+    if not Path(log).is_file():
+        return []
+    return FIGURE_LINE.findall(Path(log).read_text())
+
+
+def with_bench_figures(records, figures):
+    """`records` with the printed figures of `figures` in place of any of the same name.
+
+    signoff sim's summary line holds at most 30 figures, to five digits; the
+    bench's own log holds all of them.
+    """
+    if not figures:
+        return records
+    bench, corner = records[0][0], records[0][1]
+    named = {name for name, _ in figures}
+    kept = [r for r in records if not (r[3] == "printed" and r[2] in named)]
+    return kept + [(bench, corner, name, "printed", value) for name, value in figures]
+
+
 def run_bench(config, out_root, bench, corner):
-    """One bench at one corner, in a run folder of its own."""
+    """One bench at one corner, in a run folder of its own, which keeps signoff sim's output as sim.log."""
     out = Path(out_root) / bench / corner
     done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True)
-    return parse(bench, corner, done.stdout + done.stderr)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(done.stdout + done.stderr)
+    records = parse(bench, corner, done.stdout + done.stderr)
+    return with_bench_figures(records, bench_figures(out / "spec" / bench / corner / "command.log"))
 
 
 def merge(result, generator, records, fresh):

@@ -68,3 +68,37 @@ def test_met_rows_pass(tmp_path, monkeypatch):
     text = "row code_error_boundary, met: 1 LSB (at most 1) at tt\n"
     monkeypatch.setattr(sweep, "run_bench", lambda config, out, bench, corner: sweep.parse(bench, corner, text))
     assert sweep.sweep("any.toml", ["boundary_codes"], ["tt"], tmp_path / "r.csv", "make x", 1, tmp_path) == 0
+
+
+LOG = """capture_ps = -269.958
+code_edge4_ahead1 = 62
+error: not a figure line
+last_code_photons = 0
+vctrl_drift_mv = 1.78924
+"""
+
+
+def test_bench_figures_read_every_figure_line(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(LOG)
+    assert sweep.bench_figures(log) == [("capture_ps", "-269.958"), ("code_edge4_ahead1", "62"),
+                                        ("last_code_photons", "0"), ("vctrl_drift_mv", "1.78924")]
+    assert sweep.bench_figures(tmp_path / "missing.log") == []
+
+
+def test_bench_figures_replace_the_summary_figures_of_the_same_name():
+    records = [("boundary_codes", "tt", "code_error_boundary", "missed", "1024"),
+               ("boundary_codes", "tt", "capture_ps", "printed", "-269.96"),
+               ("boundary_codes", "tt", "strobes_max", "printed", "1")]
+    merged = sweep.with_bench_figures(records, [("capture_ps", "-269.958"), ("last_code_photons", "0")])
+    assert ("boundary_codes", "tt", "capture_ps", "printed", "-269.958") in merged
+    assert ("boundary_codes", "tt", "capture_ps", "printed", "-269.96") not in merged
+    assert ("boundary_codes", "tt", "last_code_photons", "printed", "0") in merged
+    assert ("boundary_codes", "tt", "strobes_max", "printed", "1") in merged
+    assert ("boundary_codes", "tt", "code_error_boundary", "missed", "1024") in merged
+
+
+def test_a_failed_run_stays_failed_with_a_partial_log():
+    failed = sweep.parse("boundary_codes", "tt", "")
+    merged = sweep.with_bench_figures(failed, [("capture_ps", "-269.958")])
+    assert ("boundary_codes", "tt", "run", "failed", "") in merged
