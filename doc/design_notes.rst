@@ -1089,7 +1089,8 @@ Fix: boundary_codes runs outside sign-off, by ``make boundary_codes`` (configura
 and its figures are kept in ``doc/boundary_codes.csv``. The row code_error_boundary stays in
 ``signoff/cestdc.toml``, where it reads as not run, and its pending row gives the make target's
 figures. The runner that ``make crossed`` used became ``cestdc/sweep.py``, shared by both
-targets.
+targets. ``make boundary_codes`` at 61d3edf read the codes and capture boundaries of the run at
+45554f9 at every corner, and the clean-clone run at aee00a9 took 79 minutes.
 
 5 Delay-locked loop
 ===================

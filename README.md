@@ -154,26 +154,26 @@ VCTRL moves from the lock point. One whole-circuit run holds at most eight pixel
 45's parser overflows a table on a longer co-simulation line (design note 4.18), so conversion
 runs its thirteen pixels in two runs of six and seven from the same lock point. The table lists
 the benches and the wall time of each run at tt and at ss_cold in the clean-clone run at commit
-afddd58 (`python3 -m cestdc.runtimes`), in which every run was a single ngspice thread and eight
+aee00a9 (`python3 -m cestdc.runtimes`), in which every run was a single ngspice thread and eight
 runs shared eight cores, so the wall times stand somewhat above the CPU times.
 
 | bench | what runs | tt | ss_cold |
 |---|---|---|---|
-| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 10.1 min | 9.9 min |
+| dll_lock | DLL from reset, 50 pF array bias load, 260 cycles | 17.7 min | 17.5 min |
 | buffer_ac | replica buffer, loop broken at its output, four control voltages | under 0.1 min | under 0.1 min |
-| clock_insertion | clock gate on the array's CLKW load, one 64-period window | 0.1 min | 0.1 min |
-| clock_load | two pixels, idle and holding DONE, CLKW charge of each edge | 0.2 min | 0.3 min |
-| line_range | bias mirror and replica line, VCTRL on each rail, lock-point search and gain | 2.1 min | 2.9 min |
-| line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 1.0 min | 1.1 min |
-| line_mismatch | the same deck, 30 fixed-seed mismatch samples | 23.9 min in all | not run |
-| latch_decision | real bias mirror and line cells, bisection of two strobe times | 4.6 min | 6.9 min |
-| boundary_offset | three pixels at the lock point, photons bisected through a CLKW edge | 6.3 min | 11.7 min |
-| rail_sensitivity | replica line running at half the clock rate and a pixel line, lock on the running replica, pixel rails stepped by 2 mV, pixel on the replica legs' mean | 3.8 min | 5.5 min |
-| burst_coupling | one pixel line and 1023 mirrored onto the real servos | 2.4 min | 3.9 min |
-| array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 6.1 min for 30 samples | 0.2 min |
-| array_bias_loop | each servo's loop broken at its input, then 600 us start-ups from power-up and reset | 0.5 min | 0.5 min |
-| conversion | lock point, then 13 pixels in one 8-count window, in two whole-circuit runs of 6 and 7 | 20.1 min | 19.1 min |
-| tdc_full | lock point, then 3 pixels in one 64-count window | 26.7 min | not run |
+| clock_insertion | clock gate on the array's CLKW load, one 64-period window | 0.2 min | 0.2 min |
+| clock_load | two pixels, idle and holding DONE, CLKW charge of each edge | 0.4 min | 0.6 min |
+| line_range | bias mirror and replica line, VCTRL on each rail, lock-point search and gain | 2.9 min | 3.7 min |
+| line_delay | bias mirror and fine line, lock-point search, then stage delays and charge | 1.2 min | 1.5 min |
+| line_mismatch | the same deck, 30 fixed-seed mismatch samples | 38.3 min in all | not run |
+| latch_decision | real bias mirror and line cells, bisection of two strobe times | 6.4 min | 9.6 min |
+| boundary_offset | three pixels at the lock point, photons bisected through a CLKW edge | 8.9 min | 16.3 min |
+| rail_sensitivity | replica line running at half the clock rate and a pixel line, lock on the running replica, pixel rails stepped by 2 mV, pixel on the replica legs' mean | 8.2 min | 10.5 min |
+| burst_coupling | one pixel line and 1023 mirrored onto the real servos | 4.0 min | 7.2 min |
+| array_bias_mismatch | bias mirror with the array servos on the array's gates, leakage and wires | 8.2 min for 30 samples | 0.3 min |
+| array_bias_loop | each servo's loop broken at its input, then 600 us start-ups from power-up and reset | 0.7 min | 0.8 min |
+| conversion | lock point, then 13 pixels in one 8-count window, in two whole-circuit runs of 6 and 7 | 33.2 min | 31.6 min |
+| tdc_full | lock point, then 3 pixels in one 64-count window | 39.3 min | not run |
 
 One further bench, boundary_codes, runs outside sign-off, by `make boundary_codes`
 (configuration `sweeps/boundary_codes.toml`, figures in `doc/boundary_codes.csv`), because it
@@ -183,14 +183,22 @@ whole-circuit runs of eight. In the clean-clone run at commit 45554f9, where it 
 sign-off, it took 88.7 to 100.7 minutes a corner, the run took 162 minutes on 8 cores and the
 other benches about twice the times in the table; CI stops a run at 120 minutes (design note
 4.19). Its row, code_error_boundary, stays in `signoff/cestdc.toml`, where it reads as not run,
-and is listed in `signoff/pending` with the figures of the make target.
+and is listed in `signoff/pending` with the figures of the make target. The file from the run at
+61d3edf holds each corner's row and the first 30 figures that `signoff sim` printed; the capture
+boundaries and last-code counts quoted from that run were read from the bench's own logs, and
+the runner now records every figure from them.
 
-The clean-clone run at afddd58 took 46 minutes on 8 cores, and its bench runs add up to 326 minutes of wall time, still
-above the 200 CPU minutes that CI aims at. `signoff/cestdc.toml` ended in SIGNOFF OPEN with 24 of
-35 spec items passed, every failure listed in `signoff/pending`, and the planted fault caught;
-`signoff/fine_line.toml` gave SIGNOFF PASS (DRC, LVS, extraction, the layout fault, and 3.57%
-extracted stage mismatch over 30 seeds). pytest and the logic testbench passed. The drawn fine
-line has a configuration of its own, `signoff/fine_line.toml`, which judges the extracted line's
+The clean-clone run at aee00a9 took 79 minutes on 8 cores, 69 of them in the whole circuit's
+spec check, and its bench runs add up to 523 minutes of wall time, far above the 200 CPU minutes
+that CI aims at; the same benches took 326 minutes in the clean-clone run at afddd58, on a machine
+that ran them about 1.7 times as fast (dll_lock 10.1 minutes at tt there, 17.7 here). Five boundary_codes runs at the lowest priority shared the machine for its first 22
+minutes and were then stopped. `signoff/cestdc.toml` ended in SIGNOFF OPEN with 24 of 36 spec
+items passed, every failure listed in `signoff/pending` (code_error_boundary as not run), and the
+planted fault caught; `signoff/fine_line.toml` gave SIGNOFF PASS (DRC, LVS, extraction, the
+layout fault, and the extracted stage mismatch over 30 seeds). pytest and the logic testbench
+passed.
+
+The drawn fine line has a configuration of its own, `signoff/fine_line.toml`, which judges the extracted line's
 stage mismatch over 30 fixed seeds and its DRC, LVS and layout fault.
 
 Each block's shortest bench was also run once at six crossed corners outside the locked set
