@@ -183,10 +183,9 @@ whole-circuit runs of eight. In the clean-clone run at commit 45554f9, where it 
 sign-off, it took 88.7 to 100.7 minutes a corner, the run took 162 minutes on 8 cores and the
 other benches about twice the times in the table; CI stops a run at 120 minutes (design note
 4.19). Its row, code_error_boundary, stays in `signoff/cestdc.toml`, where it reads as not run,
-and is listed in `signoff/pending` with the figures of the make target. The file from the run at
-61d3edf holds each corner's row and the first 30 figures that `signoff sim` printed; the capture
-boundaries and last-code counts quoted from that run were read from the bench's own logs, and
-the runner now records every figure from them.
+and is listed in `signoff/pending` with the figures of the make target. The file comes from
+`make boundary_codes` at 4152d77, which records every figure from the bench's own log; it read
+the same codes and capture boundaries as the run at 61d3edf.
 
 The clean-clone run at aee00a9 took 79 minutes on 8 cores, 69 of them in the whole circuit's
 spec check, and its bench runs add up to 523 minutes of wall time, far above the 200 CPU minutes
